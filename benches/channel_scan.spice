@@ -18,7 +18,7 @@ xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
 xsipm in sipm_bias sipm_fire sipm csipm=35p
 vsipm_bias sipm_bias 0 -30
 vsipm_fire sipm_fire 0 0
-xpad in inpad
+xpad in vdd 0 inpad
 
 * TESTER TEST CHARGE LEVEL
 xtp tp tplevel level={VTP_1PE}

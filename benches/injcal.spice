@@ -15,7 +15,7 @@ xtp tp tplevel level={tp_level}
 vinject inject_drive 0 pwl(0 0 {start} 0 {start+1n} {inject_high})
 rinject inject_drive inject 100
 xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in inpad
+xpad in vdd 0 inpad
 * 200 fC avalanche, 50 ps edges and top
 vfire fire 0 pwl(0 0 {start} 0 {start+50p} {fire_amplitude} {start+100p} {fire_amplitude} {start+150p} 0)
 xsipm in 0 fire sipm csipm=35p

@@ -12,7 +12,7 @@ xtp tp tplevel
 vinject inject_drive 0 0
 rinject inject_drive inject 100
 xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in inpad
+xpad in vdd 0 inpad
 xsipm in 0 fire sipm csipm={csipm}
 * 200 fC avalanche at 100 ns
 vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)

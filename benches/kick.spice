@@ -11,7 +11,7 @@ xtp tp tplevel level=250m
 vinject inject_drive 0 pwl(0 0 200n 0 201n {vdd} 700n {vdd} 701n 0)
 rinject inject_drive inject 100
 xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in inpad
+xpad in vdd 0 inpad
 
 .control
 save v(in) v(xchannel.xfrontend.vt)

@@ -27,7 +27,10 @@ cdn rest anode {cd * (ncells - 1)}
 cg cathode anode cgrid
 .ends sipm
 
-* Bond pad, ESD and package at the input, an estimate.
-.subckt inpad pad
-cpad pad 0 1p
+* BOND PAD
+* The kit's 2 kV ESD diodes to both rails, and 1 pF for the pad metal and the package.
+.subckt inpad pad vdd vss
+xesd_vdd vdd pad vss diodevdd_2kv
+xesd_vss vdd pad vss diodevss_2kv
+cpad pad vss 1p
 .ends inpad

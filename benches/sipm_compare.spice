@@ -12,7 +12,7 @@ rinject inject_drive inject 100
 * NETWORK SIPM
 iref1 vdd iref1 10u
 xnetwork in1 tp inject code5 code4 code3 code2 code1 code0 hit1 iref1 vdd 0 channel
-xpad1 in1 inpad
+xpad1 in1 vdd 0 inpad
 xsipm in1 0 fire sipm csipm=35p
 vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)
 
@@ -21,7 +21,7 @@ vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)
 * 184 fC tail of 13.9 ns.
 iref2 vdd iref2 10u
 xplain in2 tp inject code5 code4 code3 code2 code1 code0 hit2 iref2 vdd 0 channel
-xpad2 in2 inpad
+xpad2 in2 vdd 0 inpad
 cplain in2 0 35p
 ispike in2 0 dc 0 ac 1m pwl(0 0 100n 0 100.05n 160u 100.15n 0)
 itail in2 0 exp(0 13.24u 100.05n 50p 100.1n 13.9n)

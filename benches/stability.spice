@@ -18,14 +18,14 @@ vidle idle 0 0
 * NO SIPM
 iref1 vdd iref1 10u
 xch1 in1 sense1 vfb1 vfb1 tp inject code5 code4 code3 code2 code1 code0 hit1 iref1 vdd 0 frontend
-xpad1 in1 inpad
+xpad1 in1 vdd 0 inpad
 vprobe1 sense1 in1 dc 0 ac 0
 iprobe1 0 in1 dc 0 ac 0
 
 * 35 PF SIPM
 iref2 vdd iref2 10u
 xch2 in2 sense2 vfbc2 vfbs2 tp inject code5 code4 code3 code2 code1 code0 hit2 iref2 vdd 0 frontend
-xpad2 in2 inpad
+xpad2 in2 vdd 0 inpad
 xsipm2 in2 0 idle sipm csipm=35p
 vprobe2 sense2 in2 dc 0 ac 0
 iprobe2 0 in2 dc 0 ac 0
@@ -35,7 +35,7 @@ iservo 0 vfbs2 dc 0 ac 0
 * 320 PF SIPM
 iref3 vdd iref3 10u
 xch3 in3 sense3 vfb3 vfb3 tp inject code5 code4 code3 code2 code1 code0 hit3 iref3 vdd 0 frontend
-xpad3 in3 inpad
+xpad3 in3 vdd 0 inpad
 xsipm3 in3 0 idle sipm csipm=320p
 vprobe3 sense3 in3 dc 0 ac 0
 iprobe3 0 in3 dc 0 ac 0

@@ -26,7 +26,7 @@ xtp tp tplevel
 vinject inject_drive 0 0
 rinject inject_drive inject 100
 xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in inpad
+xpad in vdd 0 inpad
 vidle fire 0 0
 xsipm in 0 fire sipm csipm=35p
 

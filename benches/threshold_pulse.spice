@@ -12,7 +12,7 @@ rinject inject_drive inject 100
 
 * CHANNEL
 xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in inpad
+xpad in vdd 0 inpad
 xsipm in 0 fire sipm csipm=35p
 
 * AVALANCHE
