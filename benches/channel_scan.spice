@@ -16,8 +16,14 @@ xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
 
 * IDLE SIPM AND PAD
 xsipm in sipm_bias sipm_fire sipm csipm=35p
-vsipm_bias sipm_bias 0 -30
 vsipm_fire sipm_fire 0 0
+
+* SIPM BIAS
+* The board ramps the -30 V bias over 6 us behind its 100 Ohm and 10 nF filter. A step
+* under uic would pull in far below vss through the array capacitance.
+vsipm_supply sipm_supply 0 pwl(0 0 0.5u 0 6.5u -30)
+rsipm_filter sipm_supply sipm_bias 100
+csipm_filter sipm_bias 0 10n
 xpad in vdd 0 inpad
 
 * TESTER TEST CHARGE LEVEL
@@ -74,12 +80,15 @@ abridge_out [c5 c4 c3 c2 c1 c0 done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0]
 + t_rise=200p t_fall=200p)
 
 .control
-save hit inject c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
+save in hit inject c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
 + n4_a n3_a n2_a n1_a n0_a
 * The run starts from the unpowered channel (uic) and the scan waits 8 us for the bias to
 * settle. At ff_cold the mixed-signal operating point fell back to a transient one on every
 * analog-digital pass and never converged.
 tran 500p 39u uic
+
+meas tran in_min_start min v(in) from=0 to=8.5u
+let in_min_start_mv = 1e3 * in_min_start
 
 let code_value = 32*c5_a + 16*c4_a + 8*c3_a + 4*c2_a + 2*c1_a + c0_a
 let result_value = 32*r5_a + 16*r4_a + 8*r3_a + 4*r2_a + 2*r1_a + r0_a
@@ -102,6 +111,7 @@ meas tran valid find valid_a at=$&sample_scan
 * eight injections a code
 let misses = 8 - count_code5 + count_code15
 echo "misses = $&misses"
+echo "in_min_start_mv = $&in_min_start_mv"
 .endc
 
 .end

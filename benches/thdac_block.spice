@@ -66,12 +66,26 @@ let dnl_lsb = vecmax(dnl)
 let code5_mv = vth_code[5] * 1e3
 let supply_ua = supply_code[63] * 1e6
 let supply_code0_ua = supply_code[0] * 1e6
+
+* SMALLEST STEP
+* the upper code of the smallest step is printed with it
+let min_step_mv = vecmin(steps) * 1e3
+let min_step_code = 1
+let index = 0
+while index < 63
+  if steps[index] * 1e3 <= min_step_mv
+    let min_step_code = index + 1
+  end
+  let index = index + 1
+end
 echo "thdac_zero_mv = $&zero_mv"
 echo "thdac_lsb_mv = $&lsb_mv"
 echo "thdac_dnl_lsb = $&dnl_lsb"
 echo "thdac_code5_mv = $&code5_mv"
 echo "thdac_supply_ua = $&supply_ua"
 echo "thdac_supply_code0_ua = $&supply_code0_ua"
+echo "thdac_min_step_mv = $&min_step_mv"
+echo "thdac_min_step_code = $&min_step_code"
 
 * CODE STEP
 * settled once vth stays within 1 mV of its final value
