@@ -3,10 +3,11 @@
 * REGULATED COMMON GATE
 * M1 in moderate inversion near 2.5 uA/um: gm about 3 mS at 150 uA with body effect
 xm1 out g1 in vss sg13_lv_nmos w=60u l=0.3u ng=12
-* M2 wide for gm2 near 3 mS and V(in) near 0.3 V, which leaves IB2 in saturation 30 mV under 1.08 V
-xm2 g1 sense vss vss sg13_lv_nmos w=120u l=0.5u ng=24
-* IB2, 150 uA at the pb1 density, L = 1 um for the regulator gain
-xib2 g1 pb1 vdd vdd sg13_lv_pmos w=60u l=1u ng=30
+* M2 wide for gm2 near 3.7 mS and V(in) near 0.3 V, which leaves IB2 in saturation 30 mV under
+* 1.08 V. Its gm also divides the IB2 noise that the SiPM admittance turns into current.
+xm2 g1 sense vss vss sg13_lv_nmos w=240u l=0.5u ng=48
+* IB2, 150 uA from pb1, L = 2 um for the regulator gain and a lower gm for its noise
+xib2 g1 pb1 vdd vdd sg13_lv_pmos w=112u l=2u ng=56
 * C12, dominant pole of the regulation loop, about 1 pF with Cgs1 and Cgd2
 xc12 g1 vss cap_cmim w=22u l=22u
 
@@ -21,7 +22,8 @@ xinclamp vdd clamp_gate in vss sg13_lv_nmos w=320u l=0.13u ng=32
 * gate near one short-channel VGS at low density, held by its own decoupling
 xclamp_ref clamp_gate clamp_gate vss vss sg13_lv_nmos w=1u l=0.13u
 xclamp_feed clamp_gate pb1 vdd vdd sg13_lv_pmos w=1u l=1u
-xclamp_cap vss clamp_gate vss vss sg13_lv_nmos w=10u l=10u
+* A MOS capacitor here left the operating point without a solution at ff_cold.
+xclamp_cap clamp_gate vss cap_cmim w=20u l=20u
 
 * OUTPUT LOAD
 * main source carries 110 uA, the trim device the rest
