@@ -84,14 +84,44 @@ Scan deck stuck at its operating point at ff_cold
    channel (``uic``) and waits 8 us for the bias before test mode, which the start-up bench
    covers (6.1 us at ss_cold).
 
-Input driven below vss by a 511 keV pulse (open)
-   In the recorded ``make large_pulses`` run at tt, 100 p.e. take ``in`` down to 11 mV and a
-   1 p.e. pulse 1.5 us later fires with the same delay as an isolated one (4.70 against
-   4.70 ns). After a LYSO-like pulse (4000 p.e., 40 ns decay, drawn from the cathode as a
-   current) ``in`` falls to -916 mV, well below the -0.3 V allowed, although the 1 p.e. pulse
-   1.5 us later still fires on time (4.61 ns). The conveyor's M1 cannot carry the 20 mA peak, and
-   the bench has no pad protection, so nothing holds ``in``. This is not fixed yet: an input
-   clamp able to carry the peak is needed, and the bench should carry the pad's ESD diodes.
+Input driven below vss by a 511 keV pulse
+   In the recorded ``make large_pulses`` run at tt, a LYSO-like pulse (4000 p.e., 40 ns decay,
+   drawn from the cathode as a current) took ``in`` to -916 mV, well below the -0.3 V allowed.
+   M1 cannot carry the 20 mA peak and nothing else held ``in``. The core now has an input clamp,
+   an NMOS from vdd to ``in`` whose gate sits one short-channel VGS above vss, so it is off at
+   rest and feeds the array current once ``in`` falls towards vss. At W = 200 um the
+   ``input_clamp`` bench gave -272 mV at ss_hot, too close to the limit, so it is 320 um wide.
+   The bench pad now also carries the kit's 2 kV ESD diodes.
+
+Operating point lost at ff_cold after the clamp went in
+   With the clamp at 64 fingers, and again after M2 was doubled, the operating point at ff_cold
+   failed in gmin and source stepping and fell back to a transient one, which also failed, with
+   every node NaN. Removing the MOS capacitor on the clamp gate, or adding a leak on that node,
+   restored it. The capacitor is now a cap_cmim, and every bench runs with rshunt = 1e12, a
+   1 TOhm leak from each node, which left the tt figures of zin, jitter and power unchanged to
+   four digits.
+
+Input impedance 30 mV under the slow corners' supply
+   IB2 had 0.208 V across it against 0.209 V of saturation voltage at ss_cold with vdd at
+   1.05 V, and zin rose to 40.9 Ohm (40.4 at ss_hot). Doubling M2 twice (to 240 um) lowered
+   V(in) by about 40 mV and raised gm2. zin at 1.05 V is now 24.4 Ohm at ss_cold and 32.7 Ohm
+   at ss_hot (schematic), and 31.7 Ohm at ss_hot with the nominal 1.08 V.
+
+Jitter with the 320 pF SiPM
+   The stretch row read 325 ps at tt before this change. With the large array the regulator's
+   series noise, turned into current by the array capacitance, dominates. In an analysis copy of
+   the 320 pF jitter deck where IB2 was replaced by a noiseless source of its own current, the
+   noise at ``vt`` fell from 1389 to 939 uV and the jitter from 253 to 165 ps, while a
+   noiseless input sink or load changed little. The regulator's input-referred noise is the
+   IB2 noise current over gm2 plus M2's own, so M2 was doubled to 240 um (gm2 3.7 mS) and IB2
+   moved to L = 2 um at the same current, which lowers its gm. The row reads 200 ps at tt on the
+   schematic at unchanged power (0.506 mW). IB2 at 158 uA gave 192 ps but was not kept, because
+   it raised the power.
+
+Kick record timed from inside the kick
+   The first version of the ringing script took the level just before its start time as the
+   baseline, and that start time fell 100 ps into the kick's own edge. The first turning point
+   then read -7.8 mV instead of the -111 mV dip. The start is now the beginning of the edge.
 
 Benches
 -------
