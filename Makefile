@@ -25,6 +25,9 @@ clean: cosim-clean
 # RECORDED RUNS
 # Each writes its figures to doc/records, failures too. They are not part of CI.
 RECORDS := sipm_compare kick large_pulses
+RECORD_CORNERS = $(or $(RECORD_CORNERS_$@),tt)
+RECORD_CORNERS_kick := tt,ff_cold
+RECORD_SOURCE := schematic
 
 .PHONY: records $(RECORDS)
 
@@ -32,8 +35,8 @@ records: $(RECORDS)
 
 $(RECORDS): build
 	@mkdir -p doc/records
-	@{ echo "Written by 'make $@' (signoff sim $(CONFIG) $@ --corner tt), schematic, $$(date -u +%Y-%m-%d)."; \
-	  signoff sim $(CONFIG) $@ --corner tt; } > doc/records/$@.txt 2>&1; status=$$?; cat doc/records/$@.txt; exit $$status
+	@{ echo "Written by 'make $@' (signoff sim $(CONFIG) $@ --corner $(RECORD_CORNERS)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
+	  signoff sim $(CONFIG) $@ --corner $(RECORD_CORNERS) --out build/signoff/records/$@; } > doc/records/$@.txt 2>&1; status=$$?; cat doc/records/$@.txt; exit $$status
 
 # DATASHEET PLOTS
 # doc/img/*.png are written by this target from the curves bench at tt.
@@ -42,3 +45,36 @@ $(RECORDS): build
 plots: build
 	signoff sim $(CONFIG) curves --corner tt --out build/signoff/plots
 	$(PYTHON) scripts/plots.py build/signoff/plots/spec/curves/tt --out doc/img
+
+# CROSSED CORNERS
+# Each block's shortest bench at the corners that corners/crossed.toml adds to the
+# locked four. Not part of CI, and the record keeps failures too.
+CROSSED_CONFIG := corners/crossed.toml
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_bcs,ff_cold_wcs
+CROSSED_BENCHES := zin stability injcal thdac_block disc_block bias_block
+CROSSED_OUT ?= build/signoff/crossed
+CROSSED_CORES ?= 3
+
+.PHONY: crossed
+
+crossed:
+	@mkdir -p doc/records
+	@{ echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS)), schematic, $$(date -u +%Y-%m-%d)."; \
+	  signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(CROSSED_CORES) --out $(CROSSED_OUT); } > doc/records/crossed.txt 2>&1; status=$$?; cat doc/records/crossed.txt; exit $$status
+
+# LAYOUT
+# The drawn core. Magic writes the GDS from the Tcl script, EXTBlock goes over the rppd
+# bodies, and core-png draws doc/img/core_layout.png from it.
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout core-png
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f build/layout/core.gds || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/core.gds --expect 2
+
+core-png: layout
+	$(PYTHON) layout/render.py build/layout/core.gds doc/img/core_layout.png

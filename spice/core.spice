@@ -68,11 +68,4 @@ xrt2 rt1 vss vss rppd w=1u l=20u b=0
 * noise filter, with R_T a pole near 1 ns
 xcvt vt vss cap_cmim w=6u l=6u
 
-* WIRE ESTIMATES
-* These go once the core is drawn and extracted.
-cw_in in vss 40f
-cw_g1 g1 vss 15f
-cw_out out vss 30f
-cw_tin tin vss 30f
-cw_vt vt vss 15f
 .ends core
