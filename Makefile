@@ -1,4 +1,5 @@
 CONFIG := signoff/lewrgc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 TT_BENCHES := zin stability jitter power pulse_train threshold channel_scan startup injcal
 
@@ -8,7 +9,7 @@ include rtl/logic.mk
 
 all: build
 
-build: cosim
+build: cosim layout
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -16,8 +17,10 @@ unit:
 sim: build
 	@for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
+# Every configuration in signoff/ runs whole. A failing one does not stop the others, and
+# the target fails if any did.
 test: build unit
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 clean: cosim-clean
 	rm -rf build
