@@ -30,7 +30,7 @@ clean: cosim-clean
 RECORDS := sipm_compare kick large_pulses
 RECORD_CORNERS = $(or $(RECORD_CORNERS_$@),tt)
 RECORD_CORNERS_kick := tt,ff_cold
-RECORD_SOURCE := schematic
+RECORD_SOURCE := extracted core with schematic blocks
 
 .PHONY: records $(RECORDS)
 
