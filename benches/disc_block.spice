@@ -27,7 +27,7 @@ cload hit 0 20f
 xload_n hit_load hit 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1
 xload_p hit_load hit vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 
-.save v(vt) v(vth) v(hit) v(xdut.trip) v(vdd_block) i(vblock)
+.save v(vt) v(vth) v(hit) v(xdut.xopen.trip) v(vdd_block) i(vblock)
 
 .control
 * Vectors made before the first analysis stay visible in every later plot
@@ -47,7 +47,7 @@ let half = 0.5 * v(vdd_block)[0]
 meas tran idle avg i(vblock) from=200n to=300n
 let diff = v(vt) - v(vth)
 meas tran up find diff when v(hit)=$&half rise=1 td=250n
-meas tran down find diff when v(xdut.trip)=$&half fall=1 td=3.9u
+meas tran down find diff when v(xdut.xopen.trip)=$&half fall=1 td=3.9u
 let high = v(hit) gt half
 let n = length(high)
 let ramp_hits = mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1)

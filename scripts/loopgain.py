@@ -11,6 +11,14 @@ class LoopError(Exception):
     pass
 
 
+class BelowUnity(LoopError):
+    """|T| stays below 1 at every swept frequency, so the loop cannot ring."""
+
+    def __init__(self, peak):
+        super().__init__(f"|T| stays below 1 in the swept band (peak {20 * math.log10(peak):.1f} dB)")
+        self.peak = peak
+
+
 def read_wrdata(path):
     """Frequency and complex columns of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
     if not os.path.isfile(path):
@@ -62,6 +70,9 @@ def phase_margin(frequency, gains):
         if abs(gains[index - 1]) >= 1 > abs(gains[index]):
             crossing = index
     if crossing is None:
+        peak = max(abs(gain) for gain in gains)
+        if 0 < peak < 1:
+            raise BelowUnity(peak)
         raise LoopError("|T| never falls through 1 in the swept band")
     low, high = gains[crossing - 1], gains[crossing]
     share = (math.log(abs(low))) / (math.log(abs(low)) - math.log(abs(high)))
@@ -91,20 +102,42 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--worst", action="append", default=[], metavar="FIGURE=NAME,NAME",
                         help="print FIGURE as the smallest margin of the named loops")
+    parser.add_argument("--worst-active", action="append", default=[], metavar="FIGURE=NAME,NAME",
+                        help="as --worst, over those named loops whose |T| reaches 1; one that stays "
+                             "below 1 everywhere is printed with its peak gain and left out, and "
+                             "FIGURE fails when none reaches 1")
     parser.add_argument("loops", nargs="+", help="loop names, as in loop_NAME_v.txt")
     args = parser.parse_args(argv)
     try:
+        requests = [(request, False) for request in args.worst]
+        requests += [(request, True) for request in args.worst_active]
+        chosen = {}
+        for request, _ in requests:
+            figure, _, names = request.partition("=")
+            chosen[request] = [name for name in names.split(",") if name]
+            if not figure or not chosen[request] or any(name not in args.loops for name in chosen[request]):
+                raise LoopError(f"{request}: names must be among the loops")
+        may_stay_below = {name for request, active in requests if active for name in chosen[request]}
+        may_stay_below -= {name for request, active in requests if not active for name in chosen[request]}
+
         margins = {}
         for name in args.loops:
-            margins[name], f_unity = margin_of(args.folder, name)
+            try:
+                margins[name], f_unity = margin_of(args.folder, name)
+            except BelowUnity as below:
+                if name not in may_stay_below:
+                    raise LoopError(f"loop {name}: {below}")
+                print(f"peak_{name}_db = {20 * math.log10(below.peak):.2f}")
+                continue
             print(f"pm_{name}_deg = {margins[name]:.3f}")
             print(f"fu_{name}_mhz = {f_unity / 1e6:.4g}")
-        for request in args.worst:
-            figure, _, names = request.partition("=")
-            chosen = [name for name in names.split(",") if name]
-            if not figure or not chosen or any(name not in margins for name in chosen):
-                raise LoopError(f"--worst {request}: names must be among the loops")
-            print(f"{figure} = {min(margins[name] for name in chosen):.3f}")
+
+        for request, _ in requests:
+            figure = request.partition("=")[0]
+            crossing = [margins[name] for name in chosen[request] if name in margins]
+            if not crossing:
+                raise LoopError(f"{request}: no named loop reaches |T| = 1")
+            print(f"{figure} = {min(crossing):.3f}")
     except LoopError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-.subckt disc vt vth hit vdd vss pb4
+.subckt disc_open vt vth hit vdd vss pb4 second clamp_gate
 
 * INPUT PAIR
 xtail tail pb4 vdd vdd sg13_lv_pmos w=15u l=1u ng=2                $ 30 uA at the pb4 density
@@ -22,20 +22,39 @@ xgain_load second pb4 vdd vdd sg13_lv_pmos w=7.5u l=1u ng=2         $ 15 uA at t
 * stage trip point, and second about 0.18 V above the detector threshold, so a few mV
 * of overdrive moves little charge. It turns itself off as second falls and leaves
 * about 1 mV of early trip.
-xclamp clamp_supply second first vss sg13_lv_nmos w=1u l=0.5u ng=1  $ 5 uA at rest, small for little Miller load
+xclamp clamp_supply clamp_gate first vss sg13_lv_nmos w=1u l=0.5u ng=1  $ 5 uA at rest, small for little Miller load
 xclamp_limit clamp_supply pb4 vdd vdd sg13_lv_pmos w=4u l=1u ng=1   $ caps the follower at 8 uA at high codes
 
+* CLAMP LOOP COMPENSATION
+* The clamp is a loop (first, gain stage, second, follower, first). The follower's gm on
+* the capacitance of first gives it a second pole near 300 MHz, so capacitance at second
+* pulls the crossover below that. The margin at tt rises from 23 to 55 degrees, for about
+* 1.6 ns more delay at small overdrive.
+xclamp_comp second vss cap_cmim w=6.4u l=6.4u                        $ about 60 fF
+
 * HYSTERESIS
-xhyst_source hyst_supply pb4 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1  $ 1.2 uA, about 7 mV over the pair gm
+* Switched by the regenerated trip_b, so the pair snaps once the Schmitt trigger flips
+xhyst_source hyst_supply pb4 vdd vdd sg13_lv_pmos w=0.55u l=1u ng=1 $ 1.1 uA, about 7.5 mV over the pair gm
 xhyst_switch first trip_b hyst_supply vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * TRIP DETECTOR
 * A current-source load makes the threshold one NMOS VGS, which tracks the idle level of
 * second over process and supply where a CMOS inverter threshold would follow vdd.
-xdetect trip second vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1       $ trips near 0.65 V at tt
-xdetect_load trip pb4 vdd vdd sg13_lv_pmos w=4u l=1u ng=1           $ 8 uA, sets the rise of trip
-xtrip_inv_n trip_b trip vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xtrip_inv_p trip_b trip vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xdetect detect second vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     $ trips near 0.65 V at tt
+xdetect_load detect pb4 vdd vdd sg13_lv_pmos w=4u l=1u ng=1         $ 8 uA, sets the rise of detect
+
+* SCHMITT TRIGGER
+* On a slow crossing detect sits at mid-rail for tens of ns, where the fire switch and
+* the dead-timer switch would both conduct and the one-shot would rearm. trip and trip_b
+* are regenerated to full logic levels here, and every later stage takes them alone.
+xschmitt_n1 schmitt_n detect vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xschmitt_n2 trip_b detect schmitt_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xschmitt_nf vdd trip_b schmitt_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ raises the rising threshold
+xschmitt_p1 schmitt_p detect vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xschmitt_p2 trip_b detect schmitt_p vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xschmitt_pf vss trip_b schmitt_p vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ lowers the falling threshold
+xtrip_inv_n trip trip_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrip_inv_p trip trip_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * WIDTH TIMER
 xwidth_source width pb4 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1       $ 0.6 uA
@@ -47,12 +66,14 @@ xfire_ready fire ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * DEAD TIMER
 * The dead cap recharges only while hit and trip are both low, so a level that stays
-* above threshold never fires twice.
+* above threshold never fires twice. While trip stays high xdead_hold keeps dead low,
+* since the off switch's leakage lifts it by 0.3 V in 30 us at sf, 70 C.
 xdead_source dead_supply pb4 vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1  $ 0.6 uA
 xdead_switch dead trip dead_supply vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xdead_keep dead ready_b vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1      $ weak, snaps dead up at the end of the dead time
 xdead_cap vdd dead vdd vdd sg13_lv_pmos w=2u l=1u ng=1              $ about 25 ns after hit falls
 xdead_clear dead early vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1      $ slow on purpose, ready falls after width is empty
+xdead_hold dead trip vss vss sg13_lv_nmos w=0.15u l=2u ng=1          $ weak, an eighth of xdead_clear, so ready still falls after width is empty
 xready_inv1_n ready_b dead vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xready_inv1_p ready_b dead vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xready_inv2_n ready ready_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -72,4 +93,10 @@ cw_pb4 pb4 vss 5f
 cw_vt vt vss 2f
 cw_vth vth vss 2f
 
+.ends disc_open
+
+* disc_open brings the clamp loop's break at the follower's gate out as second and
+* clamp_gate for the stability bench. disc joins them.
+.subckt disc vt vth hit vdd vss pb4
+xopen vt vth hit vdd vss pb4 second second disc_open
 .ends disc

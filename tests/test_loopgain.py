@@ -98,3 +98,52 @@ def test_garbled_line_fails(tmp_path):
 def test_no_unity_crossing_fails(tmp_path):
     write_loop(tmp_path, "a", g0=1e-5, pole1=1e5, pole2=50e6)
     assert loopgain.main(["--folder", str(tmp_path), "a"]) != 0
+
+
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+@pytest.mark.parametrize("order", [("low", "high", "quiet"), ("quiet", "high", "low")])
+def test_worst_active_leaves_out_a_loop_below_unity(tmp_path, capsys, order):
+    write_loop(tmp_path, "low", g0=0.05, pole1=1e5, pole2=3e6)
+    write_loop(tmp_path, "high", g0=0.05, pole1=1e5, pole2=50e6)
+    write_loop(tmp_path, "quiet", g0=1e-5, pole1=1e5, pole2=50e6)
+    low, _ = loopgain.margin_of(str(tmp_path), "low")
+    code = loopgain.main(["--folder", str(tmp_path), *order, "--worst-active", f"worst={','.join(order)}"])
+    assert code == 0
+    printed = printed_figures(capsys)
+    assert abs(float(printed["worst"]) - low) < 1e-3
+    assert abs(float(printed["peak_quiet_db"]) + 40) < 0.5
+    assert "pm_quiet_deg" not in printed
+
+
+def test_worst_active_fails_when_no_loop_reaches_unity(tmp_path):
+    write_loop(tmp_path, "quiet", g0=1e-5, pole1=1e5, pole2=50e6)
+    assert loopgain.main(["--folder", str(tmp_path), "quiet", "--worst-active", "worst=quiet"]) != 0
+
+
+def test_plain_worst_still_fails_on_a_loop_below_unity(tmp_path):
+    write_loop(tmp_path, "high", g0=0.05, pole1=1e5, pole2=50e6)
+    write_loop(tmp_path, "quiet", g0=1e-5, pole1=1e5, pole2=50e6)
+    argv = ["--folder", str(tmp_path), "high", "quiet", "--worst-active", "active=high,quiet",
+            "--worst", "plain=quiet"]
+    assert loopgain.main(argv) != 0
+
+
+def test_worst_active_still_fails_on_a_loop_that_stays_above_unity(tmp_path):
+    write_loop(tmp_path, "high", g0=0.05, pole1=1e5, pole2=50e6)
+    write_loop(tmp_path, "stuck", g0=1e3, pole1=1e12, pole2=1e12)
+    assert loopgain.main(["--folder", str(tmp_path), "high", "stuck", "--worst-active", "worst=high,stuck"]) != 0
+
+
+def test_worst_active_fails_on_a_missing_loop_file(tmp_path):
+    write_loop(tmp_path, "high", g0=0.05, pole1=1e5, pole2=50e6)
+    write_loop(tmp_path, "quiet", g0=1e-5, pole1=1e5, pole2=50e6)
+    os.remove(os.path.join(tmp_path, "loop_quiet_v.txt"))
+    assert loopgain.main(["--folder", str(tmp_path), "high", "quiet", "--worst-active", "worst=high,quiet"]) != 0
+
+
+def test_worst_active_names_must_be_loops(tmp_path):
+    write_loop(tmp_path, "high", g0=0.05, pole1=1e5, pole2=50e6)
+    assert loopgain.main(["--folder", str(tmp_path), "high", "--worst-active", "worst=high,other"]) != 0
