@@ -1,6 +1,7 @@
 .subckt thdac code5 code4 code3 code2 code1 code0 vth vdd vss pb3 nb3
-* LSB unit width, 0.41 uA at tt on pb3, one tenth of the 1 p.e. peak on R_D. I_LSB is trimmed here and nowhere else.
-.param wunit=1.68u
+* LSB unit width, 0.36 uA at tt on pb3. It puts the highest code that a 1 p.e. pulse fires at 10
+* at tt, in the middle of the widths that give 10 (1.45 to 1.52 um). I_LSB is set here and nowhere else.
+.param wunit=1.49u
 
 * REPLICA OF THE TIA OUTPUT
 * The sink is a five-deep stack of 2 um fingers on nb3, 2 uA, a fifth of the TIA sink
