@@ -123,6 +123,62 @@ Kick record timed from inside the kick
    baseline, and that start time fell 100 ps into the kick's own edge. The first turning point
    then read -7.8 mV instead of the -111 mV dip. The start is now the beginning of the edge.
 
+Discriminator: low-pass in the idle clamp's feedback
+   A 400 kOhm rhigh and 0.25 pF into the follower's gate gave the clamp loop 73 to 115 degrees
+   of margin, but with its gate held the follower kept sourcing current as ``vt`` approached
+   ``vth``, so the comparator fired early and a 1 p.e. pulse fired up to code 14. A Miller
+   capacitor from ``first`` to ``second``, a series RC at ``second`` and a halved gain stage
+   each cost 3 to 6 ns of delay and dropped the highest firing code to 8. About 60 fF from
+   ``second`` to vss was kept. It gives 52 degrees at tt on the schematic core for 1.6 ns more
+   delay at small overdrive, and a larger capacitor lowered the margin again (48 degrees at
+   ff_cold).
+
+Discriminator: latch on the dead timer
+   The first hold on the dead timer was a stack gated by ``trip`` and ``ready_b``. It formed a
+   latch on ``dead``, and ``disc_block`` stopped with "timestep too small" in the slow ramp at
+   sf, 1.08 V, 70 C, and in the hold-off search at ff, 1.32 V, 70 C with the stack's order
+   swapped. One weak NMOS gated by ``trip`` alone now keeps ``dead`` low while ``trip`` stays
+   high. Without any hold, leakage lifted ``dead`` by 0.3 V in 30 us at sf, 1.08 V, 70 C.
+
+Discriminator: hysteresis widened by the Schmitt trigger
+   With the hysteresis switch on the regenerated signal, the falling edge waits for the
+   Schmitt trigger's lower threshold, and hysteresis rose to 9.3 mV at ss_hot, near 0.2 p.e.
+   The hysteresis source went from 0.6 um to 0.55 um, which gives 6.4 to 8.7 mV at the locked
+   corners.
+
+Discriminator loop opened inside ``frontend``
+   Opening the clamp loop by giving ``frontend`` the open discriminator made every channel
+   bench lose its discriminator ("unknown subckt"), because sign-off brings in a deck's cells by
+   their listed names. ``frontend`` is unchanged, and ``frontend_open`` brings the clamp break
+   out for the stability bench alone.
+
+Layout: devices stacked at the origin
+   Every device first came out on top of the others, because the kit's draw procedures paint at
+   the origin of the edit cell whatever the box says. Each device is now drawn in a cell of its
+   own, placed by its origin, and the top cell is flattened at the end.
+
+Layout: a procedure that hid a Magic command
+   A helper procedure named ``port`` hid Magic's own ``port`` command, so ``port make`` failed.
+   It is called ``pin``. An early ``save`` also wrote a .mag into the project root; the script
+   now writes only the GDS, under build/.
+
+Layout: EXTBlock over the wrong shapes
+   The first EXTBlock script found 4, then 8, rppd bodies instead of 2, because Magic writes the
+   body on PolyRes and the heads as separate poly pieces. It now takes the union of the marker
+   and the poly touching it, with one box per resistor 0.18 um beyond it.
+
+Layout: via enclosure, metal area and the MIM row
+   0.2 um metal on 0.2 um vias gave about 600 enclosure errors, lone 0.3 um via pads broke the
+   minimum metal area, and TopMetal1 straps under the capacitor row broke the MIM spacing
+   rules. Vias now sit on 0.4 um pads, each top plate leaves on its own TopMetal1 strap to a via
+   1.3 um below the row, and the plates are joined on Metal5.
+
+Layout: guard rings reached only through the substrate
+   After the input clamp made the NMOS row 10 um taller, the Metal1 strips joining the stack
+   rings to the conveyor rings and to R_T still sat at the old height and missed them, and LVS
+   reported nets that reached the rest of their net only through the substrate. The strips now
+   run at the row centre, and a Metal1 bar joins both R_T rings.
+
 Benches
 -------
 
