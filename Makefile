@@ -27,9 +27,10 @@ clean: cosim-clean
 
 # RECORDED RUNS
 # Each writes its figures to doc/records, failures too. They are not part of CI.
-RECORDS := sipm_compare kick large_pulses
+RECORDS := sipm_compare kick large_pulses threshold
 RECORD_CORNERS = $(or $(RECORD_CORNERS_$@),tt)
 RECORD_CORNERS_kick := tt,ff_cold
+RECORD_CORNERS_threshold := tt,ss_cold,ss_hot,ff_cold
 RECORD_SOURCE := extracted core with schematic blocks
 
 .PHONY: records $(RECORDS)
