@@ -6,7 +6,8 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-FIRE_NS = 20.0      # avalanche time, after a settled start
+FIRE_NS = 150.0     # avalanche time, after the one-shot has settled
+QUIET_NS = 50.0     # hit must stay low this long before the avalanche
 WINDOW_NS = 60.0    # hit must rise this soon after the avalanche
 STEP_NS = 0.1
 CODES = 64
@@ -78,10 +79,18 @@ def rising_edges(times, values, level):
     return edges
 
 
-def hit_verdict(times, hit, level, fire_s, window_s):
-    """fired, quiet, or early when hit is high before the avalanche."""
+def hit_verdict(times, hit, level, fire_s, window_s, quiet_s):
+    """fired, quiet, or early when hit is high in the quiet time before the avalanche.
+
+    Activity before the quiet time is left out. Under mismatch the operating point can land
+    on the one-shot's unstable balance, which fires once a few ns into the run and is over
+    long before the quiet time starts.
+    """
+    start = fire_s - quiet_s
     edges = rising_edges(times, hit, level)
-    if hit[0] >= level or any(edge < fire_s for edge in edges):
+    if any(start <= t <= fire_s and value >= level for t, value in zip(times, hit)):
+        return "early"
+    if any(start < edge < fire_s for edge in edges):
         return "early"
     if any(fire_s <= edge <= fire_s + window_s for edge in edges):
         return "fired"
@@ -196,7 +205,7 @@ class Channel:
     def fires(self, code, charge):
         name, (times, hit, vt, vth) = self.simulate(code, charge)
         fire_s = FIRE_NS * 1e-9
-        verdict = hit_verdict(times, hit, self.level, fire_s, WINDOW_NS * 1e-9)
+        verdict = hit_verdict(times, hit, self.level, fire_s, WINDOW_NS * 1e-9, QUIET_NS * 1e-9)
 
         # Every step must see the same sample, so the baseline of vt may not move.
         baseline = value_at(times, vt, fire_s - 1e-9)

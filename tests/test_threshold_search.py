@@ -27,15 +27,16 @@ if "print all" in deck:
         out.write("hit = 1.0e-08\nxchannel.xfrontend.vt = 5.3e-02\nvdd#branch = -4.0e-04\n")
     sys.exit(1 if mode == "exit" else 0)
 name = re.search(r"wrdata (\S+)", deck).group(1)
+fire = float(re.search(r"tfire=([\d.]+)n", deck).group(1)) * 1e-9
 steps = len([f for f in os.listdir(".") if f.endswith(".sp")])
 base = 0.053 + (1e-3 * steps if mode == "drift" else 0)
 fires = 10 * charge > code + 0.5
 with open(name, "w") as out:
     out.write("time v(hit) v(xchannel.xfrontend.vt) v(xchannel.xfrontend.vth)\n")
-    for k in range(161):
+    for k in range(int((fire + 60e-9) / 0.5e-9) + 1):
         t = k * 0.5e-9
-        hit = 1.2 if fires and t >= 25e-9 else 0.0
-        vt = base + (0.043 * charge if 21e-9 <= t <= 30e-9 else 0)
+        hit = 1.2 if fires and t >= fire + 5e-9 else 0.0
+        vt = base + (0.043 * charge if fire + 1e-9 <= t <= fire + 10e-9 else 0)
         out.write(f" {t:.6e} {hit:.6e} {vt:.6e} {0.053 + 0.0043 * code:.6e}\n")
     if mode == "garbled":
         out.write(" 8.1e-08 nan? 1\n")
@@ -57,30 +58,47 @@ def test_rising_edge_is_interpolated_and_falls_are_ignored():
 
 def test_rise_inside_the_window_fires():
     times, hit = ramp([0, 24, 25, 60, 61, 80], [0, 0, 1.2, 1.2, 0, 0])
-    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9) == "fired"
+    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9, 20e-9) == "fired"
 
 
 def test_rise_before_the_avalanche_is_early():
     times, hit = ramp([0, 10, 11, 15, 16, 24, 25, 80], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
-    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9) == "early"
+    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9, 20e-9) == "early"
 
 
 def test_hit_high_from_the_start_is_early():
     times, hit = ramp([0, 30, 31, 80], [1.2, 1.2, 0, 0])
-    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9) == "early"
+    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9, 20e-9) == "early"
 
 
 def test_fall_alone_or_late_rise_is_quiet():
     times, hit = ramp([0, 80], [0, 0])
-    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9) == "quiet"
+    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9, 20e-9) == "quiet"
     times, hit = ramp([0, 50, 51, 100], [0, 0, 1.2, 1.2])
-    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 20e-9) == "quiet"
+    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 20e-9, 20e-9) == "quiet"
+
+
+def test_activity_before_the_quiet_time_is_left_out():
+    # a start-up firing at 6 ns that is over by 40 ns, then the avalanche at 150 ns
+    times, hit = ramp([0, 6, 7, 36, 37, 154, 155, 210], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    assert threshold_search.hit_verdict(times, hit, 0.6, 150e-9, 60e-9, 50e-9) == "fired"
+    times, hit = ramp([0, 6, 7, 36, 37, 210], [0, 0, 1.2, 1.2, 0, 0])
+    assert threshold_search.hit_verdict(times, hit, 0.6, 150e-9, 60e-9, 50e-9) == "quiet"
+
+
+def test_hit_still_high_in_the_quiet_time_is_early():
+    # high from 90 ns until 120 ns, inside the 50 ns before the avalanche
+    times, hit = ramp([0, 90, 91, 120, 121, 210], [0, 0, 1.2, 1.2, 0, 0])
+    assert threshold_search.hit_verdict(times, hit, 0.6, 150e-9, 60e-9, 50e-9) == "early"
+    # high from 80 ns until 105 ns, across the start of the quiet time
+    times, hit = ramp([0, 80, 81, 105, 106, 210], [0, 0, 1.2, 1.2, 0, 0])
+    assert threshold_search.hit_verdict(times, hit, 0.6, 150e-9, 60e-9, 50e-9) == "early"
 
 
 def test_level_is_half_way():
     # a hit that only reaches a quarter of the supply is no edge
     times, hit = ramp([0, 24, 25, 80], [0, 0, 0.3, 0.3])
-    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9) == "quiet"
+    assert threshold_search.hit_verdict(times, hit, 0.6, 20e-9, 60e-9, 20e-9) == "quiet"
 
 
 # AVALANCHE
