@@ -63,8 +63,8 @@ CROSSED_CORES ?= 3
 
 crossed:
 	@mkdir -p doc/records
-	@{ echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS)), schematic, $$(date -u +%Y-%m-%d)."; \
-	  signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j $(CROSSED_CORES) --out $(CROSSED_OUT); } > doc/records/crossed.txt 2>&1; status=$$?; cat doc/records/crossed.txt; exit $$status
+	@{ echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
+	  signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT); } > doc/records/crossed.txt 2>&1; status=$$?; cat doc/records/crossed.txt; exit $$status
 
 # LAYOUT
 # The drawn core. Magic writes the GDS from the Tcl script, EXTBlock goes over the rppd
