@@ -18,9 +18,13 @@ sim: build
 	@for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # Every configuration in signoff/ runs whole. A failing one does not stop the others, and
-# the target fails if any did.
+# the target fails if any did. Sign-off's table calls the channel rows schematic while any block
+# is, so the jitter and zin decks are checked here for the extracted core.
 test: build unit
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	for cells in build/signoff/lewrgc/spec/jitter/*/cells.spice build/signoff/lewrgc/spec/zin/*/cells.spice; do \
+	  grep -q "core, extracted by Magic" $$cells || { echo "$$cells: no extracted core"; status=1; }; \
+	done; exit $$status
 
 clean: cosim-clean
 	rm -rf build

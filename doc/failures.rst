@@ -116,7 +116,9 @@ Jitter with the 320 pF SiPM
    IB2 noise current over gm2 plus M2's own, so M2 was doubled to 240 um (gm2 3.7 mS) and IB2
    moved to L = 2 um at the same current, which lowers its gm. The row reads 200 ps at tt on the
    schematic at unchanged power (0.506 mW). IB2 at 158 uA gave 192 ps but was not kept, because
-   it raised the power.
+   it raised the power. On the extracted core the row reads 205 ps at tt in the CI run, so it
+   is still missed. A further halving at the same power needs IB2's noise current cut, which
+   the headroom of IB2 at 1.08 V (about 0.2 V across it at ss_cold) leaves little room for.
 
 Kick record timed from inside the kick
    The first version of the ringing script took the level just before its start time as the
@@ -178,6 +180,26 @@ Layout: guard rings reached only through the substrate
    rings to the conveyor rings and to R_T still sat at the old height and missed them, and LVS
    reported nets that reached the rest of their net only through the substrate. The strips now
    run at the row centre, and a Metal1 bar joins both R_T rings.
+
+Offset sample stuck on the one-shot's unstable balance
+   In one of the 30 mismatch samples the operating point put the one-shot's width node at
+   0.63 V and ``early`` at 0.43 V, the unstable balance of the width loop, and ``hit`` rose 6 ns
+   into every step, so the charge search found no quiet start. A nodeset on those two nodes did
+   not move the solution. The search now fires the avalanche at 150 ns and looks for ``hit`` only
+   from 100 ns, by which time such a start-up firing is over and the one-shot has rearmed.
+
+Stability deck on ngspice's transient fallback
+   With the discriminator's clamp opened in seven more channels, the stability deck's operating
+   point failed in gmin and source stepping at every corner, and the transient fallback took
+   about 10 CPU-minutes a corner. A gmin of 1e-11 brought tt and ff_cold back to a direct
+   solution, but ss_cold and ss_hot still fall back. At ss_cold each discriminator channel
+   alone converges in about 5 s, and the four conveyor channels together in 17 s, so the trouble
+   comes from solving many one-shots at once. This is open.
+
+Highest firing code at the edge of its band
+   ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave
+   9 with a DAC unit of 1.60 um, 10 with 1.52 and 1.45 um, and 11 with 1.38 um, so the unit is
+   now 1.49 um, in the middle of the widths that give 10.
 
 Benches
 -------

@@ -7,7 +7,8 @@ into a PMOS current-mirror transimpedance stage on an rppd resistor. A leading-e
 compares that voltage with a threshold from a 6-bit current-steering DAC in 0.1 p.e. steps on a
 matched rppd resistor. A 1 pF injector and test-mode scan logic let a production tester find the
 50% threshold code of a 1 p.e.-equivalent charge. The circuits are hand-written SPICE and the logic
-is synthesisable SystemVerilog.
+is synthesisable SystemVerilog. The core (conveyor, Cc, TIA and R_T) is drawn in Magic from the
+kit's device generators, and every channel bench simulates it as extracted.
 
 ```
             tp   inject
@@ -24,50 +25,75 @@ is synthesisable SystemVerilog.
 
 ## Results
 
-All figures below come from one `signoff run signoff/lewrgc.toml`, made by `.ci/run` on a clean
-clone on 2026-12-19, and all are from the schematic (hand-written SPICE with estimated wire loads).
-No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is
-not built, so none comes from the model. The value is the worst over the corners named, at
-tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_cold (1.32 V, 0 C).
+All figures below come from one `.ci/run` on a clean clone with the shared lock beside it, made on
+2026-12-20 (exit 0, SIGNOFF OPEN, 1747 s on 8 cores). Every channel bench ran on the core as
+extracted by Magic from the drawn layout (capacitance only), with the other five blocks as
+hand-written SPICE. Sign-off's table calls these rows "met on the schematic", because the channel
+still holds schematic blocks; each run's cells file names the core "extracted by Magic", and
+`make test` checks that for the jitter and input impedance decks. The real-number model is not
+built, so no figure comes from the model. The value is the worst over tt (1.2 V, 27 C), ss_cold
+(1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_cold (1.32 V, 0 C) unless a corner is named.
 
 | Row | Limit | Value | Worst at | Source |
 |---|---|---|---|---|
-| jitter, 1 p.e. from 35 pF at code 5 | at most 80 ps | 49.6 ps | ss_hot (tt 37.3) | schematic; the specification asks for the extracted core, which is pending |
-| zin, input impedance at 10 MHz | at most 40 Ohm | 37.3 Ohm | ss_hot (tt 25.3) | schematic; extracted core pending |
-| pulse_hits, eight 1 p.e. pulses at 600 kHz | exactly 8 | 8 | every corner | schematic, seeded noise estimate |
-| pulse_quiet, 2 us without input | none | 0 | every corner | schematic, seeded noise estimate |
-| offset, threshold sigma before trim | at most 0.25 p.e. | 0.084 p.e. | tt, 30 samples | schematic |
-| power | at most 0.9 mW | 0.510 mW | tt | schematic |
-| function_tt, highest firing code for 1 p.e. | 9 to 11 | 9 | tt | schematic |
-| function_corners, scan decisions missed | none | 0 | every corner | schematic with co-simulated logic |
-| stability_rcg, worst of three loads | at least 45 deg | 61.4 deg | ff_cold | schematic |
-| stability_servo | at least 45 deg | 86.3 deg | ff_cold | schematic |
-| startup, settling after the supply ramp | at most 50 us | 6.1 us | ss_cold | schematic |
+| jitter, 1 p.e. from 35 pF at code 5 | at most 80 ps | 41.3 ps | ss_hot (tt 32.8) | extracted core |
+| zin, input impedance at 10 MHz | at most 40 Ohm | 33.5 Ohm | ss_hot (tt 24.3) | extracted core |
+| pulse_hits, eight 1 p.e. pulses at 600 kHz | exactly 8 | 8 | every corner | extracted core, seeded noise estimate |
+| pulse_quiet, 2 us without input | none | 0 | every corner | extracted core, seeded noise estimate |
+| offset, threshold sigma before trim | at most 0.25 p.e. | 0.089 p.e. | tt, 30 samples | extracted core |
+| power | at most 0.9 mW | 0.494 mW | tt | extracted core |
+| function_tt, highest firing code for 1 p.e. | 9 to 11 | 10 | tt | extracted core |
+| function_corners, scan decisions missed | none | 0 | every corner | extracted core with co-simulated logic |
+| stability_rcg, worst of three loads | at least 45 deg | 55.8 deg | ff_cold | extracted core |
+| stability_servo | at least 45 deg | 75.3 deg | ff_cold | extracted core |
+| startup, settling after the supply ramp | at most 50 us | 8.6 us | ss_cold | extracted core |
 | scan_agreement, model scan against transistors | at most 2 codes | not measured | | model not built (pending) |
 | model_peak, model against transistors | at most 10 % | not measured | | model not built (pending) |
 | logic_bench, logic_reset | none | not measured | | not built (pending) |
 | flow_violations, slack_slow, slack_fast | none, not negative | not measured | | flow not run (pending) |
-| jitter_320p (stretch) | at most 200 ps | 325 ps, missed | tt | schematic |
+| jitter_320p (stretch) | at most 200 ps | 205 ps, missed | tt | extracted core |
 | model_peak_close (stretch) | at most 5 % | not measured | | model not built |
 
-The project adds rows of its own: a threshold write with `test_en` low reaches the DAC, a live scan
-reports a valid code, a dead channel and a channel stuck high report none, and `hit` stays low
-through start-up. All are met in the same run.
+The stability bench reached its operating point at ss_cold and ss_hot only through ngspice's
+transient fallback, which sign-off notes. Its margins there are met, and this stays open in
+signoff/pending until the deck converges directly.
+
+The project adds rows of its own, all met in the same run:
+
+| Row | Limit | Value | Worst at |
+|---|---|---|---|
+| stability_disc, discriminator idle clamp, worst of codes 3 to 9 | at least 45 deg | 52.3 deg | ff_cold |
+| zin_low_supply, input impedance with vdd at 1.05 V | at most 40 Ohm | 34.4 Ohm | ss_hot |
+| input_clamp, lowest level of `in` in a 511 keV LYSO pulse | at least -300 mV | -229 mV | ss_hot |
+| dac_steps, smallest DAC code step, 30 mismatch samples | at least 2 mV | 3.17 mV | tt |
+| startup_quiet, hits during and after the supply ramp | none | 0 | every corner |
+| scan_threshold_write, scan_live_valid, scan_dead_valid, scan_stuck_valid | as the scan logic requires | met | tt |
+
+The drawn core has its own configuration, signoff/core.toml (kind analog). In the same run it gave
+zero DRC errors, an LVS match, an area of 11,523 um2 and a core-alone input impedance within
+40 Ohm at tt, ss_hot and ff_cold, and its planted layout fault was caught: SIGNOFF PASS. The
+discriminator's hot-corner rows in signoff/disc_hot.toml (one hit from a slow crossing and one
+from a level held 10 us, at ff 1.32 V, sf 1.08 V and fs 1.32 V, all at 70 C) gave SIGNOFF PASS.
 
 ## Set-up
 
     make sim     # the whole channel at typical on its 35 pF SiPM, each bench's figures
-    make test    # CI's test: the scripts' unit tests, then signoff run signoff/lewrgc.toml
+    make test    # CI's test: the unit tests, then signoff run on every configuration in signoff/
 
-`make records` repeats the recorded runs (network SiPM against a plain capacitor, a kick of the
-regulation loop, large pulses) and writes their figures to doc/records.
+`make layout` draws the core with Magic into build/layout/core.gds, and `make build` (which
+`make test` runs first) includes it. `make core-png` redraws doc/img/core_layout.png from it.
+`make records` repeats the recorded runs (network SiPM against a plain capacitor, the kick of the
+regulation loop at tt and ff_cold, large pulses, the highest firing code at the locked corners),
+and `make crossed` runs each block's shortest bench at nine crossed corners. Both write their
+figures to doc/records, failures too.
 
 The project needs ngspice 45 with its Verilator co-simulation (`ngspice vlnggen`), Verilator,
-Python 3 with pytest, GNU make and `signoff`, the sign-off command installed on this machine.
-Only the last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every
-failure is listed in signoff/pending, which `.ci/run` prints.
+Magic, Netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest and the
+klayout module, GNU make and `signoff`, the sign-off command installed on this machine. Only the
+last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failure is
+listed in signoff/pending, which `.ci/run` prints.
 
-Sign-off judges this channel as a configuration of kind models, which does not itself check that
+Sign-off judges the channel as a configuration of kind models, which does not itself check that
 the corners are present, that the blocks are transistors, or that a script's figure comes from a
 simulation. We check these as follows. The corners are the four of the locked limits, and each run
 folder under build/signoff/lewrgc/spec/ holds its deck, whose first line names the corner and
@@ -81,18 +107,23 @@ fails, falls back to a transient operating point, or leaves a missing or garbled
 
 | Path | Contents |
 |---|---|
-| spice/core.spice | conveyor (M1, M2, IB2, C12, input sink, PMOS load with trim device, clamp), Cc, TIA and R_T |
+| spice/core.spice | conveyor (M1, M2, IB2, C12, input sink, input clamp, PMOS load with trim device, clamp on `out`), Cc, TIA and R_T |
 | spice/servo.spice | output-level servo OTA with its MOS integrating capacitor |
 | spice/injector.spice | 1 pF cap_cmim test-charge injector and its switches |
 | spice/thdac.spice | 6-bit current-steering threshold DAC with the TIA replica and R_D |
-| spice/disc.spice | leading-edge discriminator with hysteresis and hold-off |
+| spice/disc.spice | leading-edge discriminator with hysteresis, Schmitt-regenerated trip and hold-off |
 | spice/bias.spice | mirror tree from iref with RC-filtered lines |
-| spice/channel.spice | channel level (not a listed cell), and `frontend` with both loops brought out |
+| spice/channel.spice | channel level (not a listed cell), `frontend` with both conveyor loops brought out, and `frontend_open` with the discriminator's clamp loop brought out too |
+| layout/core.tcl | the drawn core, placed from the kit's device generators by Magic |
+| layout/extblock.py, layout/render.py | EXTBlock over the rppd bodies, and the layout picture |
 | rtl/scan.sv | threshold register and test-mode scan |
 | rtl/scan_cosim.v, rtl/logic.mk | one-vector top and the Verilator build for ngspice's d_cosim |
 | benches/ | ngspice decks, one per row figure, block benches and recorded runs |
-| benches/sipm.spice | SiPM bench model |
-| scripts/ | loop-gain and search programs used by benches |
-| tests/ | unit tests of those programs |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes, recorded runs and plots (doc/img, written by `make plots`) |
+| benches/sipm.spice | SiPM bench model and the bond pad with the kit's ESD diodes |
+| scripts/ | loop-gain, ringing and search programs used by benches |
+| tests/ | unit tests of those programs and of the EXTBlock script; tests/faults holds planted faults |
+| signoff/lewrgc.toml | the channel's configuration, with the locked limits and the pending list beside it |
+| signoff/core.toml | the drawn core alone (kind analog): DRC, LVS, its input impedance and the layout fault |
+| signoff/disc_hot.toml | the discriminator at three hot corners |
+| corners/crossed.toml | the nine crossed corners, for `make crossed` only |
+| doc/ | design review, failure notes, recorded runs and plots (doc/img, written by `make plots` and `make core-png`) |
