@@ -134,11 +134,14 @@ simulation that shows it before it was fixed.
      - The kick is a 1 V step with a 100 ps edge from a 50 Ohm tester source through a
        0.26 pF probe capacitor, and the record gives the ringing frequency and the decay of
        successive peaks.
-     - ``make kick`` at tt and ff_cold (doc/records/kick.txt).
+     - ``make kick`` at tt and ff_cold (doc/records/kick.txt): rings at 189 and 228 MHz, each
+       peak 0.12 to 0.14 of the one before.
    * - ``function_tt`` sat at 9, the lower edge of its band.
      - medium
-     - The DAC unit was narrowed so that the highest firing code at tt is 10.
-     - ``function_tt``.
+     - The DAC unit was narrowed from 1.68 to 1.49 um, the middle of the widths that give 10
+       at tt on the extracted core.
+     - ``function_tt``; ``make threshold`` records the highest firing code at the locked
+       corners (10, 10, 9 and 11 at tt, ss_cold, ss_hot and ff_cold).
    * - The scan deck applied -30 V of SiPM bias at t = 0 under ``uic``, which drove ``in`` far
        below vss in the first steps.
      - low
