@@ -160,7 +160,7 @@ Layout: devices stacked at the origin
    own, placed by its origin, and the top cell is flattened at the end.
 
 Layout: a procedure that hid a Magic command
-   A helper procedure named ``port`` hid Magic's own ``port`` command, so ``port make`` failed.
+   A procedure of the script named ``port`` hid Magic's own ``port`` command, so ``port make`` failed.
    It is called ``pin``. An early ``save`` also wrote a .mag into the project root; the script
    now writes only the GDS, under build/.
 
