@@ -201,6 +201,15 @@ Highest firing code at the edge of its band
    9 with a DAC unit of 1.60 um, 10 with 1.52 and 1.45 um, and 11 with 1.38 um, so the unit is
    now 1.49 um, in the middle of the widths that give 10.
 
+Servo railed at fast hot corners (open)
+   ``make crossed`` found the output-level servo with no loop gain at ff 1.08 V, ff 1.32 V and
+   fs 1.08 V, all at 70 C. At ff, 1.08 V, 70 C the trim gate sits at 1.078 V and ``out`` at
+   0.95 V. The input clamp's gate follows a short-channel VGS, but V(in) is lowest at fast hot
+   corners after M2 was widened, so the clamp leaks from vdd into ``in`` and the sink no longer
+   needs the trim current. The channel still works there (input impedance 21.7 Ohm, regulation
+   loop 65 to 74 degrees). A lower clamp gate, from a longer feed device, and a wider clamp to
+   keep the -0.3 V limit would mend it, and the drawn core must follow.
+
 Benches
 -------
 
