@@ -206,9 +206,11 @@ Servo railed at fast hot corners (open)
    fs 1.08 V, all at 70 C. At ff, 1.08 V, 70 C the trim gate sits at 1.078 V and ``out`` at
    0.95 V. The input clamp's gate follows a short-channel VGS, but V(in) is lowest at fast hot
    corners after M2 was widened, so the clamp leaks from vdd into ``in`` and the sink no longer
-   needs the trim current. The channel still works there (input impedance 21.7 Ohm, regulation
-   loop 65 to 74 degrees). A lower clamp gate, from a longer feed device, and a wider clamp to
-   keep the -0.3 V limit would mend it, and the drawn core must follow.
+   needs the trim current. The input impedance (21.7 Ohm) and the regulation loop (65 to 74
+   degrees) hold there, but the 1 p.e. peak at ``vt`` falls to 15 to 18 mV at the two ff corners
+   (37 mV at fs) against about 48 mV elsewhere. A lower clamp gate, from a wider clamp reference
+   or a longer feed device, with a wider clamp to keep the -0.3 V limit would mend it, and the
+   drawn core must follow.
 
 Benches
 -------
