@@ -75,6 +75,14 @@ zero DRC errors, an LVS match, an area of 11,523 um2 and a core-alone input impe
 discriminator's hot-corner rows in signoff/disc_hot.toml (one hit from a slow crossing and one
 from a level held 10 us, at ff 1.32 V, sf 1.08 V and fs 1.32 V, all at 70 C) gave SIGNOFF PASS.
 
+`make crossed` ran each block's shortest bench at nine crossed corners on the extracted core
+(doc/records/crossed.txt). Input impedance (at most 34.0 Ohm, 34.3 Ohm with vdd at 1.05 V), the
+DAC, the bias tree, the discriminator (one hit from a slow crossing and from a held level at
+every corner) and the regulation loop (at least 57 degrees) hold there. At ff 1.08 V and 1.32 V
+and fs 1.08 V, all at 70 C, the servo rails and the 1 p.e. peak at `vt` shrinks, because the
+input clamp leaks into `in`, and the stability bench at ff 1.32 V 0 C with wcs passives did not
+finish in 30 minutes. Both are listed in signoff/pending.
+
 ## Set-up
 
     make sim     # the whole channel at typical on its 35 pF SiPM, each bench's figures
