@@ -26,7 +26,7 @@ kit's device generators, and every channel bench simulates it as extracted.
 ## Results
 
 All figures below come from one `.ci/run` on a clean clone with the shared lock beside it, made on
-2026-12-20 (exit 0, SIGNOFF OPEN, 1747 s on 8 cores). Every channel bench ran on the core as
+2026-12-20 (exit 0, SIGNOFF OPEN, 1846 s on 8 cores). Every channel bench ran on the core as
 extracted by Magic from the drawn layout (capacitance only), with the other five blocks as
 hand-written SPICE. Sign-off's table calls these rows "met on the schematic", because the channel
 still holds schematic blocks; each run's cells file names the core "extracted by Magic", and
