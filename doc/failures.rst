@@ -212,6 +212,30 @@ Servo railed at fast hot corners (open)
    or a longer feed device, with a wider clamp to keep the -0.3 V limit would mend it, and the
    drawn core must follow.
 
+Model: one TIA pole overstated the injected peak
+   The first cut of the channel model gave the TIA the single pole of its -3 dB point (2.6 ns at
+   tt). A 20 fC injection then peaked at 23.4 mV in the model against 16.6 mV on transistors,
+   because the TIA has two complex poles (Q about 0.59) and a fast pulse sees the difference.
+   With both poles the injected peak came within 3 % of the transistors.
+
+Model: point fits of the conveyor missed the SiPM peak at ss_hot
+   gm1 and A0 were read at 100 kHz and the input capacitance at 300 MHz. At ss_hot the model's
+   1 p.e. peak was 5.4 % over the transistors' (model_peak_close missed). An AC run from the
+   avalanche source to ``vt`` showed why: near 100 MHz the real part of the transistor
+   conveyor's input admittance is about twice the point-fitted model's, so the model's input
+   rang with the SiPM's capacitance. The model_scan bench now fits the input admittance, and the
+   TIA's transimpedance with a right half plane zero, over 10 to 300 MHz, and the 1 p.e. peak
+   came within 1.2 % at tt and ss_hot.
+
+Model: linear TIA under the transistors' injected peak
+   The transistor channel is superlinear at the 1 p.e. level. Its injected peak per mV of tp
+   grows from 0.84 to 0.88 mV between 20 and 48 mV at tt, most likely because the mirror's gm
+   rises with the pulse current (not checked on its own), while the model is linear. With the band fit above the model's injected peak is 7
+   to 10 % under the transistors', so its scan reads about one code under the transistor
+   threshold code (9 against 10 at tt). The scan agreement limit of 2 codes holds, so we left
+   it. A TIA pole that follows the signal current, measured at two bias currents, would close
+   the gap.
+
 Benches
 -------
 
@@ -226,3 +250,7 @@ Each of these gave a wrong figure or none before it was mended.
 * Without a shared start the threshold search fell back to a transient operating point for one
   code, with ``vt`` 0.2 mV off. The search settles the operating point once and reuses it as
   ``.nodeset`` in every step.
+* After three analyses the current plot of ngspice is ``noise3``, not ``noise2``, so the model's
+  conveyor bench reads the integrated noise from the current plot.
+* A numpy float written into a plusarg reads as ``np.float64(...)``, which Icarus took as no
+  number, and the model's pulse came out NaN. model_scan.py writes plain floats.

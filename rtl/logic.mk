@@ -1,7 +1,7 @@
 # SCAN LOGIC FOR D_COSIM
 COSIM_DIR     := build/cosim
 COSIM_TOP     := rtl/scan_cosim.v
-COSIM_SOURCES := $(COSIM_TOP) rtl/scan.sv
+COSIM_SOURCES := $(COSIM_TOP) rtl/synchroniser.sv rtl/scan.sv
 COSIM_LIBRARY := $(COSIM_DIR)/scan_cosim.so
 
 .PHONY: cosim cosim-clean

@@ -53,17 +53,14 @@ module scan (
   end
 
   // TEST ENABLE SYNCHRONISER
-  logic test_meta, test_sync;
+  logic test_sync;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      test_meta <= 1'b0;
-      test_sync <= 1'b0;
-    end else begin
-      test_meta <= test_en;
-      test_sync <= test_meta;
-    end
-  end
+  synchroniser test_synchroniser (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .d    (test_en),
+      .q    (test_sync)
+  );
 
   // HIT CAPTURE
   // The capture flop is cleared between injections and released two clocks
@@ -71,7 +68,7 @@ module scan (
   // A hit during the clear is dropped on purpose, and one at the release is
   // resolved by the synchroniser long before the single sample, which comes
   // before the next clear, so each capture is counted once.
-  logic captured, hit_meta, hit_sync;
+  logic captured, hit_sync;
   logic capture_reset_n;
 
   assign capture_reset_n = rst_n & ~capture_clear;
@@ -81,15 +78,12 @@ module scan (
     else captured <= 1'b1;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      hit_meta <= 1'b0;
-      hit_sync <= 1'b0;
-    end else begin
-      hit_meta <= captured;
-      hit_sync <= hit_meta;
-    end
-  end
+  synchroniser hit_synchroniser (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .d    (captured),
+      .q    (hit_sync)
+  );
 
   // SCAN DECISIONS
   logic       scan_enable;

@@ -1,0 +1,181 @@
+import math
+import os
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_scan  # noqa: E402
+from model_scan import ScanError  # noqa: E402
+
+
+# READING
+
+def test_figures_known_answer():
+    text = "Doing analysis\ngm1_ms = 2.5\nnoise  = 3\ntia_kohm = 3.9e0\nother = 7\n"
+    assert model_scan.read_figures(text, ["gm1_ms", "tia_kohm"]) == {"gm1_ms": 2.5, "tia_kohm": 3.9}
+
+
+def test_figures_missing_fails():
+    with pytest.raises(ScanError, match="tia_kohm"):
+        model_scan.read_figures("gm1_ms = 2.5\n", ["gm1_ms", "tia_kohm"])
+
+
+def test_figures_garbled_fails():
+    with pytest.raises(ScanError):
+        model_scan.read_figures("gm1_ms = 2.5.1\n", ["gm1_ms"])
+    with pytest.raises(ScanError):
+        model_scan.read_figures("gm1_ms = nan\n", ["gm1_ms"])
+
+
+def test_figures_printed_twice_fail():
+    with pytest.raises(ScanError, match="twice"):
+        model_scan.read_figures("gm1_ms = 2.5\ngm1_ms = 2.6\n", ["gm1_ms"])
+
+
+def test_columns(tmp_path):
+    path = tmp_path / "pulse.txt"
+    path.write_text("".join(f"{i * 1e-10:e} {i * 2.0:e}\n" for i in range(20)))
+    times, values = model_scan.read_columns(str(path), 2)
+    assert values[3] == 6.0 and times[1] == pytest.approx(1e-10)
+    with pytest.raises(ScanError, match="missing"):
+        model_scan.read_columns(str(tmp_path / "none.txt"), 2)
+    path.write_text("0 1\n" * 12 + "0 x\n")
+    with pytest.raises(ScanError, match="not numeric"):
+        model_scan.read_columns(str(path), 2)
+    path.write_text("0 1 2\n" * 12)
+    with pytest.raises(ScanError, match="fields"):
+        model_scan.read_columns(str(path), 2)
+
+
+# MODEL PARAMETERS
+
+FREQUENCY = numpy.logspace(6, 9, 121)
+
+
+def admittance(cin, gm1, a0, tau, frequency=FREQUENCY):
+    s = 2j * math.pi * frequency
+    return s * cin + gm1 * (1 + a0 / (1 + s * tau))
+
+
+def transimpedance(z0, zero, f0, q, frequency=FREQUENCY):
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * f0
+    return z0 * (1 + s * zero) / (1 + s / (q * w0) + (s / w0) ** 2)
+
+
+def test_spectrum(tmp_path):
+    path = tmp_path / "admittance.txt"
+    path.write_text("".join(f"{f:e} {0.01 * i:e} {-0.02 * i:e}\n" for i, f in enumerate(FREQUENCY)))
+    frequency, values = model_scan.read_spectrum(str(path))
+    assert frequency[5] == pytest.approx(FREQUENCY[5])
+    assert values[3] == pytest.approx(0.03 - 0.06j)
+
+
+@pytest.mark.parametrize("gm1, a0", [(2.3e-3, 24.5), (4.2e-3, 7.8)])
+def test_admittance_known_answer(gm1, a0):
+    fitted = model_scan.fit_admittance(FREQUENCY, admittance(1.8e-12, gm1, a0, 12e-9))
+    assert fitted["cin"] == pytest.approx(1.8e-12, rel=1e-6)
+    assert fitted["gm1"] == pytest.approx(gm1, rel=1e-6)
+    assert fitted["regulator_a0"] == pytest.approx(a0, rel=1e-6)
+    assert fitted["regulator_tau"] == pytest.approx(12e-9, rel=1e-6)
+
+
+def test_admittance_of_a_resistor_fails():
+    with pytest.raises(ScanError):
+        model_scan.fit_admittance(FREQUENCY, numpy.full(FREQUENCY.shape, -1e-3 + 0j))
+
+
+@pytest.mark.parametrize("zero", [-0.36e-9, 0.2e-9])
+def test_transimpedance_known_answer(zero):
+    fitted = model_scan.fit_transimpedance(FREQUENCY, transimpedance(4150, zero, 78e6, 0.554))
+    assert fitted["tia_gain"] == pytest.approx(4150, rel=1e-6)
+    assert fitted["tia_zero"] == pytest.approx(zero, rel=1e-5)
+    assert fitted["tia_f0"] == pytest.approx(78e6, rel=1e-6)
+    assert fitted["tia_q"] == pytest.approx(0.554, rel=1e-6)
+
+
+def test_transimpedance_inverted_fails():
+    with pytest.raises(ScanError):
+        model_scan.fit_transimpedance(FREQUENCY, -transimpedance(4150, -0.36e-9, 78e6, 0.554))
+
+
+def test_band_without_points_fails():
+    with pytest.raises(ScanError, match="fewer than 8"):
+        model_scan.fit_admittance(FREQUENCY[:20], admittance(1.8e-12, 2e-3, 20, 10e-9, FREQUENCY[:20]))
+
+
+def test_parameters_units():
+    conveyor = {"vt_rest_mv": 53.0, "noise_uv": 500.0}
+    injector = {"injector_c_pf": 1.0, "injector_q0_fc": 0.5, "injector_tau_ns": 0.7,
+                "injector_delay_ns": 0.7}
+    dac = {"dac_zero_mv": 53.0, "dac_lsb_mv": 3.8}
+    disc = {"disc_offset_mv": -0.5, "disc_hysteresis_mv": 7.0, "disc_width_ns": 30.0,
+            "disc_dead_ns": 55.0, **{f"disc_delay_{od}mv_ns": 4.0 for od in model_scan.DISC_DELAYS}}
+    parameters = model_scan.model_parameters(conveyor, injector, dac, disc)
+    assert parameters["vt_rest"] == pytest.approx(53e-3)
+    assert parameters["noise_rms"] == pytest.approx(500e-6)
+    assert parameters["injector_c"] == pytest.approx(1e-12)
+    assert parameters["injector_q0"] == pytest.approx(0.5e-15)
+    assert parameters["dac_lsb"] == pytest.approx(3.8e-3)
+    assert parameters["disc_offset"] == pytest.approx(-0.5e-3)
+    assert parameters["disc_delay_20mv"] == pytest.approx(4e-9)
+
+
+# SEARCHES
+
+def test_calibration_linear():
+    level = model_scan.calibrate_level(0.042, lambda tp: 0.87 * tp - 0.0012)
+    assert level == pytest.approx((0.042 + 0.0012) / 0.87, rel=1e-9)
+
+
+def test_calibration_curved():
+    peak = lambda tp: 0.8 * tp + 2.0 * tp * tp  # noqa: E731
+    level = model_scan.calibrate_level(0.042, peak)
+    assert peak(level) == pytest.approx(0.042, rel=2e-3)
+
+
+def test_calibration_falling_peak_fails():
+    with pytest.raises(ScanError):
+        model_scan.calibrate_level(0.042, lambda tp: 0.1 - tp)
+
+
+def test_firing_level_known_answer():
+    found = model_scan.highest_firing_level(lambda vth: vth < 0.0903, top=0.095)
+    assert 0.0903 - model_scan.PULSE_RESOLUTION <= found < 0.0903
+
+
+def test_firing_level_without_bracket_fails():
+    with pytest.raises(ScanError):
+        model_scan.highest_firing_level(lambda vth: True, top=0.095)
+    with pytest.raises(ScanError):
+        model_scan.highest_firing_level(lambda vth: False, top=0.095)
+
+
+def test_errors_both_orders():
+    assert model_scan.code_error(12, 10) == 2
+    assert model_scan.code_error(10, 12) == 2
+    assert model_scan.peak_error_pct(0.044, 0.040) == pytest.approx(10.0)
+    assert model_scan.peak_error_pct(0.036, 0.040) == pytest.approx(10.0)
+    with pytest.raises(ScanError):
+        model_scan.peak_error_pct(0.04, 0.0)
+
+
+def test_first_quiet_code():
+    calls = []
+
+    def fires(code):
+        calls.append(code)
+        return code < 11
+
+    assert model_scan.first_quiet_code(fires) == 11
+    assert len(calls) <= 7
+    assert model_scan.first_quiet_code(lambda code: False) == 0
+    assert model_scan.first_quiet_code(lambda code: True) == 64
+
+
+def test_fits_give_plain_floats():
+    fitted = model_scan.fit_admittance(FREQUENCY, admittance(1.8e-12, 2e-3, 20, 10e-9))
+    fitted.update(model_scan.fit_transimpedance(FREQUENCY, transimpedance(4e3, -0.3e-9, 80e6, 0.55)))
+    assert all(type(value) is float for value in fitted.values())
