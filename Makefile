@@ -2,6 +2,8 @@ CONFIG := signoff/lewrgc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 TT_BENCHES := zin stability jitter power pulse_train threshold channel_scan startup injcal
+CORES ?= $(shell nproc)
+SIM_OUT ?= build/signoff/sim
 
 include rtl/logic.mk
 
@@ -14,8 +16,10 @@ build: cosim layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# One signoff sim shares the cores among the benches, and the table of rows ends the output.
 sim: build
-	@for bench in $(TT_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(CORES) --out $(SIM_OUT); status=$$?; \
+	echo; cat $(SIM_OUT)/spec/table.md || status=1; exit $$status
 
 # Every configuration in signoff/ runs whole. A failing one does not stop the others, and
 # the target fails if any did. Sign-off's table calls the channel rows schematic while any block
@@ -47,12 +51,17 @@ $(RECORDS): build
 	  signoff sim $(CONFIG) $@ --corner $(RECORD_CORNERS) --out build/signoff/records/$@; } > doc/records/$@.txt 2>&1; status=$$?; cat doc/records/$@.txt; exit $$status
 
 # DATASHEET PLOTS
-# doc/img/*.png are written by this target from the curves bench at tt.
+# doc/img/*.png are written by this target from the curves and thdac_block benches at the
+# four locked corners, and doc/img/core_layout.png by core-png. thdac_block runs without its
+# mismatch samples here.
+PLOT_OUT ?= build/signoff/plots
+PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
+
 .PHONY: plots
 
-plots: build
-	signoff sim $(CONFIG) curves --corner tt --out build/signoff/plots
-	$(PYTHON) scripts/plots.py build/signoff/plots/spec/curves/tt --out doc/img
+plots: build core-png
+	signoff sim $(CONFIG) curves thdac_block --corner $(PLOT_CORNERS) --samples 0 -j $(CORES) --out $(PLOT_OUT)
+	$(PYTHON) scripts/plots.py $(PLOT_OUT)/spec --out doc/img
 
 # CROSSED CORNERS
 # Each block's shortest bench at the corners that corners/crossed.toml adds to the

@@ -8,14 +8,9 @@ lewrgc 1 p.e.-equivalent test charge, tp level against the 1 p.e. peak at vt
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
-xcode code5 code4 code3 code2 code1 code0 codeword level={vdd} code=5
-xtp tp tplevel level={tp_level}
-* tester's inject line, 1 ns edge through 100 Ohm
+* tester's inject line, 1 ns edge
 vinject inject_drive 0 pwl(0 0 {start} 0 {start+1n} {inject_high})
-rinject inject_drive inject 100
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in vdd 0 inpad
+xtester in hit inject_drive vdd tester tp_level={tp_level}
 * 200 fC avalanche, 50 ps edges and top
 vfire fire 0 pwl(0 0 {start} 0 {start+50p} {fire_amplitude} {start+100p} {fire_amplitude} {start+150p} 0)
 xsipm in 0 fire sipm csipm=35p
@@ -30,12 +25,12 @@ let level_estimate = 0
 let before = start - 1n
 let after = start + 50n
 
-save xchannel.xfrontend.vt
+save xtester.xchannel.xfrontend.vt
 
 * 1 P.E. FROM THE SIPM
 tran 50p 70n
-meas tran base find v(xchannel.xfrontend.vt) at=$&before
-meas tran top max v(xchannel.xfrontend.vt) from=$&start to=$&after
+meas tran base find v(xtester.xchannel.xfrontend.vt) at=$&before
+meas tran top max v(xtester.xchannel.xfrontend.vt) from=$&start to=$&after
 let peak_pe = top - base
 
 * INJECTIONS AT 20 AND 40 MV
@@ -44,15 +39,15 @@ alterparam inject_high = $&supply
 alterparam tp_level = 20m
 reset
 tran 50p 70n
-meas tran base find v(xchannel.xfrontend.vt) at=$&before
-meas tran top max v(xchannel.xfrontend.vt) from=$&start to=$&after
+meas tran base find v(xtester.xchannel.xfrontend.vt) at=$&before
+meas tran top max v(xtester.xchannel.xfrontend.vt) from=$&start to=$&after
 let peak_low = top - base
 
 alterparam tp_level = 40m
 reset
 tran 50p 70n
-meas tran base find v(xchannel.xfrontend.vt) at=$&before
-meas tran top max v(xchannel.xfrontend.vt) from=$&start to=$&after
+meas tran base find v(xtester.xchannel.xfrontend.vt) at=$&before
+meas tran top max v(xtester.xchannel.xfrontend.vt) from=$&start to=$&after
 let peak_high = top - base
 
 * INJECTION AT THE ESTIMATE
@@ -60,8 +55,8 @@ let level_estimate = 20m + (peak_pe - peak_low) * 20m / (peak_high - peak_low)
 alterparam tp_level = $&level_estimate
 reset
 tran 50p 70n
-meas tran base find v(xchannel.xfrontend.vt) at=$&before
-meas tran top max v(xchannel.xfrontend.vt) from=$&start to=$&after
+meas tran base find v(xtester.xchannel.xfrontend.vt) at=$&before
+meas tran top max v(xtester.xchannel.xfrontend.vt) from=$&start to=$&after
 let peak_estimate = top - base
 
 * INTERPOLATION

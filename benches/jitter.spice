@@ -6,13 +6,7 @@ lewrgc jitter for 1 p.e., integrated noise at vt over the slew at threshold
 .csparam large_sipm={csipm > 100p ? 1 : 0}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
-xcode code5 code4 code3 code2 code1 code0 codeword level={vdd} code=5
-xtp tp tplevel
-vinject inject_drive 0 0
-rinject inject_drive inject 100
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in vdd 0 inpad
+xtester in hit 0 vdd tester
 xsipm in 0 fire sipm csipm={csipm}
 * 200 fC avalanche at 100 ns
 vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)
@@ -21,18 +15,18 @@ vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)
 * NOISE
 * Integrated from 10 kHz to 10 GHz at vt. Device noise is absent from the transient, so
 * this is an estimate: the rms noise over the slew at the crossing.
-noise v(xchannel.xfrontend.vt) vfire dec 20 10k 10g
+noise v(xtester.xchannel.xfrontend.vt) vfire dec 20 10k 10g
 setplot noise2
 let noise_total_uv = 1e6 * onoise_total
 set noise_uv = "$&noise_total_uv"
-save v(xchannel.xfrontend.vt) v(xchannel.xfrontend.vth) v(hit)
+save v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth) v(hit)
 tran 10p 250n
 
 * SLEW AT THRESHOLD
 * At 35 pF the threshold is vth at code 5. At 320 pF it is the code nearest half of that
 * variant's own peak, with the LSB taken from code 5 over the baseline.
-let vt = v(xchannel.xfrontend.vt)
-let vth = v(xchannel.xfrontend.vth)
+let vt = v(xtester.xchannel.xfrontend.vt)
+let vth = v(xtester.xchannel.xfrontend.vth)
 meas tran base find vt at=99n
 meas tran vth5 find vth at=99n
 meas tran peak max vt from=100n to=200n

@@ -4,13 +4,7 @@ lewrgc regulation loop kicked by a fast charge step with the SiPM removed
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
-xcode code5 code4 code3 code2 code1 code0 codeword level={vdd} code=5
-xtp tp tplevel
-vinject inject_drive 0 0
-rinject inject_drive inject 100
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in vdd 0 inpad
+xtester in hit 0 vdd tester
 
 * KICK
 * A 1 V step with a 100 ps edge from a 50 Ohm tester source through a 0.26 pF probe
@@ -20,7 +14,7 @@ rkick kick_drive kick 50
 xkick kick in cap_cmim w=13u l=13u
 
 .control
-save v(in) v(xchannel.xfrontend.vt)
+save v(in) v(xtester.xchannel.xfrontend.vt)
 tran 5p 300n 150n
 meas tran base find v(in) at=199n
 meas tran low min v(in) from=200n to=260n

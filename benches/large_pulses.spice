@@ -4,13 +4,7 @@ lewrgc recovery after 100 p.e. and after a 511 keV LYSO pulse
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
-xcode code5 code4 code3 code2 code1 code0 codeword level={vdd} code=5
-xtp tp tplevel
-vinject inject_drive 0 0
-rinject inject_drive inject 100
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in vdd 0 inpad
+xtester in hit 0 vdd tester
 xsipm in 0 fire sipm csipm=35p
 
 * EVENTS
@@ -24,7 +18,7 @@ vfire fire 0 pwl(0 0
 ilyso in 0 exp(0 20m 3500n 1n 3501n 40n)
 
 .control
-save v(in) v(hit) v(xchannel.xfrontend.out)
+save v(in) v(hit) v(xtester.xchannel.xfrontend.out)
 tran 20p 5.3u
 meas tran in_min_100pe min v(in) from=1000n to=2400n
 meas tran in_min_lyso min v(in) from=3500n to=4900n

@@ -17,13 +17,7 @@ lewrgc pulse train, eight 1 p.e. pulses at 600 kHz and 2 us without input, code 
 .csparam half_supply={vdd/2}
 
 vdd vdd 0 {vdd}
-iref vdd iref 10u
-xcode code5 code4 code3 code2 code1 code0 codeword level={vdd} code=5
-xtp tp tplevel
-vinject inject_drive 0 0
-rinject inject_drive inject 100
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
-xpad in vdd 0 inpad
+xtester in hit 0 vdd tester
 xsipm in 0 fire sipm csipm=35p
 
 * PULSES
@@ -54,7 +48,7 @@ vnoise7 noise6 noise7 dc 0 trrandom(2 {noise_step} {first+6*period-half_window} 
 vnoise8 noise7 noise8 dc 0 trrandom(2 {noise_step} {first+7*period-half_window} {noise_level} 0)
 vnoise9 noise8 noise9 dc 0 trrandom(2 {noise_step} {quiet_start} {noise_level} 0)
 * 1 uA per V into vt
-gnoise 0 xchannel.xfrontend.vt noise9 0 1u
+gnoise 0 xtester.xchannel.xfrontend.vt noise9 0 1u
 
 .control
 * Vectors made before the first analysis stay visible in every later plot
@@ -63,7 +57,7 @@ let noise_current_na = 0
 let stop_time = 0
 
 * NOISE AT THE COMPARATOR INPUT
-noise v(xchannel.xfrontend.vt, xchannel.xfrontend.vth) vnoise1 dec 20 10k 10g
+noise v(xtester.xchannel.xfrontend.vt, xtester.xchannel.xfrontend.vth) vnoise1 dec 20 10k 10g
 setplot noise1
 let noise_rms = noise2.onoise_total
 
@@ -83,7 +77,7 @@ reset
 * A trrandom source keeps placing breakpoints once it has started, so each pulse window has
 * its own source, stopped at the end of its window by a one-second step of zero amplitude.
 * alter names the source without @, because $source[...] would read as a list index.
-save hit xchannel.xfrontend.vt xchannel.xfrontend.vth
+save hit xtester.xchannel.xfrontend.vt xtester.xchannel.xfrontend.vth
 let stop_time = first + half_window
 stop when time > $&stop_time
 tran 1n $&quiet_stop 0 5n
@@ -108,7 +102,7 @@ let quiet_hits = floor(mean(rising * quiet) * (points - 1) + 0.5)
 
 * NOISE IN THE QUIET WINDOW
 * close to noise_uv when the source is sized right
-let difference = v(xchannel.xfrontend.vt) - v(xchannel.xfrontend.vth)
+let difference = v(xtester.xchannel.xfrontend.vt) - v(xtester.xchannel.xfrontend.vth)
 let noise_from = quiet_start + 100n
 meas tran difference_mean avg difference from=$&noise_from to=$&quiet_stop
 let deviation = (difference - difference_mean)^2

@@ -4,43 +4,35 @@ lewrgc network SiPM against a plain 35 pF capacitor, jitter and 1 p.e. peak
 .include benches/fixture.spice
 
 vdd vdd 0 {vdd}
-xcode code5 code4 code3 code2 code1 code0 codeword level={vdd} code=5
-xtp tp tplevel
-vinject inject_drive 0 0
-rinject inject_drive inject 100
 
 * NETWORK SIPM
-iref1 vdd iref1 10u
-xnetwork in1 tp inject code5 code4 code3 code2 code1 code0 hit1 iref1 vdd 0 channel
-xpad1 in1 vdd 0 inpad
+xnetwork in1 hit1 0 vdd tester
 xsipm in1 0 fire sipm csipm=35p
 vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)
 
 * PLAIN CAPACITOR
 * The same charge as the network gives a held input: a 16 fC spike through Cq and a
 * 184 fC tail of 13.9 ns.
-iref2 vdd iref2 10u
-xplain in2 tp inject code5 code4 code3 code2 code1 code0 hit2 iref2 vdd 0 channel
-xpad2 in2 vdd 0 inpad
+xplain in2 hit2 0 vdd tester
 cplain in2 0 35p
 ispike in2 0 dc 0 ac 1m pwl(0 0 100n 0 100.05n 160u 100.15n 0)
 itail in2 0 exp(0 13.24u 100.05n 50p 100.1n 13.9n)
 
 .control
-noise v(xnetwork.xfrontend.vt) vfire dec 20 10k 10g
+noise v(xnetwork.xchannel.xfrontend.vt) vfire dec 20 10k 10g
 setplot noise2
 let noise_uv_network = 1e6 * onoise_total
 set noise_network = "$&noise_uv_network"
-noise v(xplain.xfrontend.vt) ispike dec 20 10k 10g
+noise v(xplain.xchannel.xfrontend.vt) ispike dec 20 10k 10g
 setplot noise4
 let noise_uv_plain = 1e6 * onoise_total
 set noise_plain = "$&noise_uv_plain"
-save v(xnetwork.xfrontend.vt) v(xnetwork.xfrontend.vth) v(xplain.xfrontend.vt)
+save v(xnetwork.xchannel.xfrontend.vt) v(xnetwork.xchannel.xfrontend.vth) v(xplain.xchannel.xfrontend.vt)
 tran 10p 250n
 
-let vt1 = v(xnetwork.xfrontend.vt)
-let vt2 = v(xplain.xfrontend.vt)
-let vth = v(xnetwork.xfrontend.vth)
+let vt1 = v(xnetwork.xchannel.xfrontend.vt)
+let vt2 = v(xplain.xchannel.xfrontend.vt)
+let vth = v(xnetwork.xchannel.xfrontend.vth)
 meas tran base1 find vt1 at=99n
 meas tran base2 find vt2 at=99n
 meas tran level find vth at=99n

@@ -87,6 +87,15 @@ echo "thdac_supply_code0_ua = $&supply_code0_ua"
 echo "thdac_min_step_mv = $&min_step_mv"
 echo "thdac_min_step_code = $&min_step_code"
 
+* TRANSFER FILE
+setplot new
+let code = vector(64)
+let vth = const.vth_code
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata thdac_transfer.txt vth
+
 * CODE STEP
 * settled once vth stays within 1 mV of its final value
 tran 0.5n 1.5u

@@ -204,13 +204,28 @@ Highest firing code at the edge of its band
 Servo railed at fast hot corners (open)
    ``make crossed`` found the output-level servo with no loop gain at ff 1.08 V, ff 1.32 V and
    fs 1.08 V, all at 70 C. At ff, 1.08 V, 70 C the trim gate sits at 1.078 V and ``out`` at
-   0.95 V. The input clamp's gate follows a short-channel VGS, but V(in) is lowest at fast hot
-   corners after M2 was widened, so the clamp leaks from vdd into ``in`` and the sink no longer
-   needs the trim current. The input impedance (21.7 Ohm) and the regulation loop (65 to 74
-   degrees) hold there, but the 1 p.e. peak at ``vt`` falls to 15 to 18 mV at the two ff corners
-   (37 mV at fs) against about 48 mV elsewhere. A lower clamp gate, from a wider clamp reference
-   or a longer feed device, with a wider clamp to keep the -0.3 V limit would mend it, and the
-   drawn core must follow.
+   0.95 V. The input clamp's gate follows one short-channel VGS, but V(in) is lowest at fast
+   hot corners after M2 was widened, so the clamp leaks up to 55 uA from vdd into ``in`` and
+   the sink no longer needs the trim current. The 1 p.e. peak at ``vt`` falls to 15 to 18 mV at
+   the two ff corners. We tried these clamp references and clamp widths on the schematic, with
+   the leak at ff, 1.32 V, 70 C and the lowest ``in`` for a 511 keV pulse at ss_hot:
+
+   * 4 um reference, 320 um clamp: 7.2 uA, -305 mV (misses -300 mV).
+   * 10 um reference, 320 um clamp: 1.9 uA, -353 mV.
+   * 10 um reference, 640 um clamp: -319 mV.
+   * 1 um reference with a 4 um long feed: 11.4 uA, the gate only 19 mV above the 4 um case.
+   * 4 um reference, 640 um clamp: 14.3 uA, -267 mV.
+
+   The last set was drawn (DRC 0, LVS match, same outline) and run on the extracted core. The
+   trim gate then sat at 0.71 V at ff, 1.08 V, 70 C, the servo's margin there was 85 degrees,
+   the 1 p.e. peak read 35.5 and 38.0 mV at the two ff hot corners, ``in`` stayed above
+   -273 mV at ss_hot, and the input impedance stayed within 34.2 Ohm at every corner run. But
+   with any clamp wider than 320 um the stability deck's operating point fails gmin and source
+   stepping and falls back to a transient operating point, which took 22 minutes at tt
+   against 2.5, and at ff, 1.32 V, 70 C had not finished in 10 minutes. We kept the old sizes
+   in the committed design, so CI's stability runs stay within their time, and this stays open
+   until the deck converges directly with the wider clamp (a nodeset on ``clamp_gate`` is the
+   first thing to try).
 
 Model: one TIA pole overstated the injected peak
    The first cut of the channel model gave the TIA the single pole of its -3 dB point (2.6 ns at

@@ -14,8 +14,8 @@ CODES = 64
 CHARGE_TOP_PE = 1.6
 CHARGE_RESOLUTION_PE = 0.01
 BASELINE_TOLERANCE_V = 50e-6
-VT = "v(xchannel.xfrontend.vt)"
-VTH = "v(xchannel.xfrontend.vth)"
+VT = "v(xtester.xchannel.xfrontend.vt)"
+VTH = "v(xtester.xchannel.xfrontend.vth)"
 
 
 class SearchError(Exception):

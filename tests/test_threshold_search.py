@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import threshold_search  # noqa: E402
 from threshold_search import SearchError  # noqa: E402
 
-HEADER = "time v(hit) v(xchannel.xfrontend.vt) v(xchannel.xfrontend.vth)\n"
+HEADER = "time v(hit) v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth)\n"
 
 # Stands in for ngspice: the channel fires when 10 x charge exceeds code + 0.5, so a
 # 1 p.e. pulse fires codes up to 9 and code 5 needs 0.55 p.e.
@@ -24,7 +24,7 @@ if mode == "transient_op":
     print("Note: Transient op started")
 if "print all" in deck:
     with open("settle.txt", "w") as out:
-        out.write("hit = 1.0e-08\nxchannel.xfrontend.vt = 5.3e-02\nvdd#branch = -4.0e-04\n")
+        out.write("hit = 1.0e-08\nxtester.xchannel.xfrontend.vt = 5.3e-02\nvdd#branch = -4.0e-04\n")
     sys.exit(1 if mode == "exit" else 0)
 name = re.search(r"wrdata (\S+)", deck).group(1)
 fire = float(re.search(r"tfire=([\d.]+)n", deck).group(1)) * 1e-9
@@ -32,7 +32,7 @@ steps = len([f for f in os.listdir(".") if f.endswith(".sp")])
 base = 0.053 + (1e-3 * steps if mode == "drift" else 0)
 fires = 10 * charge > code + 0.5
 with open(name, "w") as out:
-    out.write("time v(hit) v(xchannel.xfrontend.vt) v(xchannel.xfrontend.vth)\n")
+    out.write("time v(hit) v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth)\n")
     for k in range(int((fire + 60e-9) / 0.5e-9) + 1):
         t = k * 0.5e-9
         hit = 1.2 if fires and t >= fire + 5e-9 else 0.0
@@ -185,12 +185,12 @@ def test_waveform_rejects_missing_file(tmp_path):
 
 
 def test_operating_point_drops_internal_nodes(tmp_path):
-    path = write(tmp_path / "op.txt", "xchannel.xfrontend.vt = 5.3e-02\n"
+    path = write(tmp_path / "op.txt", "xtester.xchannel.xfrontend.vt = 5.3e-02\n"
                  "n.xm1.nsg13_lv_nmos#gp = 0.4\nvdd = 1.2\n")
-    assert threshold_search.read_operating_point(path) == {"xchannel.xfrontend.vt": 0.053, "vdd": 1.2}
+    assert threshold_search.read_operating_point(path) == {"xtester.xchannel.xfrontend.vt": 0.053, "vdd": 1.2}
 
 
-@pytest.mark.parametrize("text", ["vdd = 1.2\n", "xchannel.xfrontend.vt = low\n", "garbage\n"])
+@pytest.mark.parametrize("text", ["vdd = 1.2\n", "xtester.xchannel.xfrontend.vt = low\n", "garbage\n"])
 def test_operating_point_rejects_garbled_output(tmp_path, text):
     with pytest.raises(SearchError):
         threshold_search.read_operating_point(write(tmp_path / "op.txt", text))
