@@ -53,7 +53,8 @@ $(RECORDS): build
 # DATASHEET PLOTS
 # doc/img/*.png are written by this target from the curves and thdac_block benches at the
 # four locked corners, and doc/img/core_layout.png by core-png. thdac_block runs without its
-# mismatch samples here.
+# mismatch samples here. The S-curve is the channel model's full scan with its typical
+# parameters, which are those of the model_scan bench at tt.
 PLOT_OUT ?= build/signoff/plots
 PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
@@ -61,7 +62,9 @@ PLOT_CORNERS := tt,ss_cold,ss_hot,ff_cold
 
 plots: build core-png
 	signoff sim $(CONFIG) curves thdac_block --corner $(PLOT_CORNERS) --samples 0 -j $(CORES) --out $(PLOT_OUT)
-	$(PYTHON) scripts/plots.py $(PLOT_OUT)/spec --out doc/img
+	iverilog -g2012 -o $(PLOT_OUT)/scan_bench.vvp model/channel.sv model/scan_bench.sv rtl/synchroniser.sv rtl/scan.sv
+	vvp -N $(PLOT_OUT)/scan_bench.vvp +curve=$(PLOT_OUT)/scurve.txt
+	$(PYTHON) scripts/plots.py $(PLOT_OUT)/spec --out doc/img --scurve $(PLOT_OUT)/scurve.txt
 
 # CROSSED CORNERS
 # Each block's shortest bench at the corners that corners/crossed.toml adds to the
