@@ -85,8 +85,14 @@ finish in 30 minutes. Both are listed in signoff/pending.
 
 ## Set-up
 
-    make sim     # the whole channel at typical on its 35 pF SiPM, each bench's figures
+    make sim     # the channel benches at typical in one signoff sim, then the table of rows
     make test    # CI's test: the unit tests, then signoff run on every configuration in signoff/
+
+`make sim` runs the channel benches (TT_BENCHES in the Makefile) at tt in one `signoff sim` that
+shares the machine's cores, and `make sim CORES=2` leaves the others free. It prints each bench's
+figures and ends with sign-off's table of every row against its limit, which stays in
+build/signoff/sim/spec/table.md with values.csv beside it. With enough cores the run lasts as
+long as its slowest bench, the stability deck or the co-simulated channel scan.
 
 `make layout` draws the core with Magic into build/layout/core.gds, and `make build` (which
 `make test` runs first) includes it. `make core-png` redraws doc/img/core_layout.png from it.
