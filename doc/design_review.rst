@@ -152,3 +152,26 @@ simulation that shows it before it was fixed.
      - An input clamp in the core, off at rest, feeds the array current from vdd. The bench
        pad carries the kit's 2 kV ESD diodes.
      - ``input_clamp`` at every corner; ``make large_pulses`` records the recovery.
+   * - A model parameter taken from the whole channel, such as the DAC code that fires, would
+       make the model's agreement with the transistors hold by construction.
+     - high
+     - The model_scan bench runs each block on its own, joined to its neighbours as the channel
+       joins them but never through the channel's own netlist, and fits the model to those runs
+       only. The tp level is the stimulus that both get.
+     - ``scan_agreement`` and ``model_peak`` at every corner; the planted fault that feeds the
+       DAC from the wrong bias line in the channel moves the transistor code by 6 while the
+       model holds.
+   * - With only the slow-ramp trip (0.5 mV under ``vth``) the model fires a 1 p.e. spike about
+       1.5 codes higher than the transistors, which need 5.7 to 6.2 mV over the trip.
+     - medium
+     - The model_scan bench drives the discriminator alone with the model's own injected pulse
+       and finds the overdrive that fires, which the model applies to every pulse.
+     - ``scan_agreement`` (at most 1 code at every corner).
+   * - The hit capture flop is clocked by ``hit``, asynchronous to the bench clock; a clock group
+       would leave the crossing untimed.
+     - medium
+     - The flow's constraints give ``hit`` its own clock (40 ns, 10 ns high, the discriminator's
+       hold-off) and bound each crossing to half a clock period, datapath only, with the hold
+       checks cut. ``test_en`` gets the same bound into its synchroniser.
+     - ``flow_violations``, ``slack_slow``, ``slack_fast``.
+

@@ -1,0 +1,421 @@
+lewrgc SiPM timing channel
+==========================
+
+lewrgc is one timing channel of a TOF-PET readout ASIC in IHP SG13G2 (sg13_lv MOS, one 1.2 V
+supply). It holds the cathode of a silicon photomultiplier at low impedance with a regulated
+common-gate current conveyor, passes the current pulse through a coupling capacitor into a PMOS
+current-mirror transimpedance stage on an rppd resistor, and compares the resulting voltage
+``vt`` with a threshold ``vth`` from a 6-bit current-steering DAC on a matched rppd resistor. The
+leading-edge discriminator's output ``hit`` goes to the ASIC's time-to-digital converters. A 1 pF
+injector and the test-mode scan logic let a production tester find the threshold code at which
+a 1 p.e.-equivalent charge fires half of the time, so the part can be binned.
+
+We use the conveyor and the leading-edge scheme of the TOFPET2 ASIC ("TOFPET2: a
+high-performance ASIC for time and amplitude measurements of SiPM signals in time-of-flight
+applications", sections 2 and 3), at a lower power and with a threshold step of 0.1 p.e.
+
+Block diagram
+-------------
+
+::
+
+                tp   inject
+                 |     |
+             [injector]                            code[5:0]
+                 |                                     |
+     SiPM ---- in/sense --[core: conveyor -- out -- Cc -- TIA]-- vt --+    [thdac]-- vth
+                                 |   ^                                |       |
+                              out|   |vfb                           [disc]----+
+                              [servo]                                  |
+                                                                      hit --> [scan] --> code, inject, result
+     iref --> [bias] --> filtered bias lines to every block
+
+The core (conveyor, Cc, TIA and R_T) is drawn. It measures 11,523 um2.
+
+.. image:: img/core_layout.png
+   :width: 500
+
+Pins
+----
+
+============  =========  ==========================================================================
+Pin           Direction  Function
+============  =========  ==========================================================================
+in            analog     SiPM cathode; the anode goes to the SiPM bias
+tp            analog     test-charge level, referred to the channel's vss
+inject        input      test-charge strobe; a rising edge injects C_inj times the tp level
+code[5:0]     input      threshold DAC code, from the scan logic
+hit           output     discriminator output, high for about 30 ns per event
+iref          input      10 uA reference current into the bias block
+vdd, vss      supply     1.08 to 1.32 V
+============  =========  ==========================================================================
+
+The scan logic (rtl/scan.sv) sits beside the channel on the same supply and drives ``code`` and
+``inject``.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one ``.ci/run`` on a clean clone (commit ad87b82, 2026-12-20),
+which ran ``signoff run`` on each configuration in signoff/ and ended SIGNOFF PASS for all three. The channel rows ran on the core as
+extracted by Magic from the drawn layout (capacitance only) with the other five blocks as
+hand-written SPICE. Sign-off's own table calls these rows "met on the schematic" because the
+channel still holds schematic blocks. The model rows compare the real-number model with that
+same transistor channel. The logic rows ran the RTL with the model in Icarus, and the flow rows
+come from the routed netlist of the kit's OpenROAD flow.
+
+Corners: tt is 1.2 V and 27 C, ss_cold is 1.08 V and 0 C, ss_hot is 1.08 V and 70 C (both on
+worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 28 12 10 10 10 10 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - jitter, 1 p.e. from 35 pF at code 5 (ps)
+     - at most 80
+     - 32.8
+     - 31.2
+     - 41.3
+     - 27.6
+     - extracted core, .noise over slew
+   * - zin, input impedance at 10 MHz (Ohm)
+     - at most 40
+     - 24.3
+     - 23.8
+     - 33.5
+     - 19.5
+     - extracted core
+   * - pulse_hits, eight 1 p.e. pulses at 600 kHz
+     - exactly 8
+     - 8
+     - 8
+     - 8
+     - 8
+     - extracted core, seeded noise estimate
+   * - pulse_quiet, hits in 2 us without input
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core, seeded noise estimate
+   * - offset, threshold sigma before trim (p.e.)
+     - at most 0.25
+     - 0.089
+     -
+     -
+     -
+     - extracted core, 30 mismatch samples
+   * - power (mW)
+     - at most 0.9
+     - 0.494
+     -
+     -
+     -
+     - extracted core
+   * - function_tt, highest code that 1 p.e. fires
+     - 9 to 11
+     - 10
+     -
+     -
+     -
+     - extracted core
+   * - function_corners, scan decisions missed
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core with co-simulated logic
+   * - stability_rcg, worst of three loads (deg)
+     - at least 45
+     - 59.0
+     - 61.4
+     - 63.4
+     - 55.8
+     - extracted core
+   * - stability_servo (deg)
+     - at least 45
+     - 77.0
+     - 89.6
+     - 77.4
+     - 75.3
+     - extracted core
+   * - startup, settling after the supply ramp (us)
+     - at most 50
+     - 6.5
+     - 8.6
+     - 8.2
+     - 3.8
+     - extracted core
+   * - scan_agreement, model scan against transistors (codes)
+     - at most 2
+     - 1
+     - 1
+     - 0
+     - 0
+     - model against extracted core
+   * - model_peak, 1 p.e. peak at vt, model against transistors (%)
+     - at most 10
+     - 1.12
+     - 0.46
+     - 0.58
+     - 2.26
+     - model against extracted core
+   * - model_peak_close (stretch, %)
+     - at most 5
+     - 1.12
+     - 0.46
+     - 0.58
+     - 2.26
+     - model against extracted core
+   * - logic_bench, failures of 35 cases
+     - none
+     - 0
+     -
+     -
+     -
+     - RTL with the model, Icarus
+   * - logic_reset, unknown outputs after reset
+     - none
+     - 0
+     -
+     -
+     -
+     - RTL, Icarus
+   * - flow_violations
+     - none
+     - 0
+     -
+     -
+     -
+     - routed netlist
+   * - slack_slow, slack_fast (ns), 5 % derate
+     - not negative
+     - 0.241, 0.101
+     -
+     -
+     -
+     - routed netlist, slow and fast libraries
+   * - jitter_320p, 1 p.e. from 320 pF (stretch, ps)
+     - at most 200
+     - 205, missed
+     -
+     -
+     -
+     - extracted core
+
+The 320 pF stretch row is missed by 5 ps. doc/failures.rst gives the noise analysis and the
+attempts so far. The stability bench reached its operating point at ss_cold and ss_hot only
+through ngspice's transient fallback, which sign-off notes. Its margins there are met.
+
+.. list-table:: Rows of our own
+   :header-rows: 1
+   :widths: 28 12 10 10 10 10 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - stability_disc, idle clamp of the discriminator, worst of codes 3 to 9 (deg)
+     - at least 45
+     - 54.4
+     - 70.9
+     - 62.2
+     - 52.3
+     - extracted core
+   * - zin_low_supply, vdd 30 mV under 1.08 V (Ohm)
+     - at most 40
+     -
+     - 25.3
+     - 34.4
+     -
+     - extracted core
+   * - input_clamp, lowest ``in`` in a 511 keV LYSO pulse (mV)
+     - at least -300
+     - -218
+     - -223
+     - -229
+     - -209
+     - extracted core
+   * - dac_steps, smallest DAC step over 30 mismatch samples (mV)
+     - at least 2
+     - 3.17
+     -
+     -
+     -
+     - schematic DAC
+   * - startup_quiet, hits during and after the supply ramp
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - scan_threshold_write, scan_live_valid, scan_dead_valid, scan_stuck_valid
+     - as the logic requires
+     - met
+     -
+     -
+     -
+     - co-simulated logic
+
+The model_scan bench also gives, in the same run:
+
+============================================  ======  ========  ========  ========
+Figure                                        tt      ss_cold   ss_hot    ff_cold
+============================================  ======  ========  ========  ========
+1 p.e. peak at vt, transistors (mV)           42.2    44.9      42.8      41.0
+1 p.e. peak at vt, model (mV)                 41.7    44.7      42.6      40.0
+tp level of the 1 p.e.-equivalent (mV)        47.9    46.8      52.1      47.1
+threshold code of that charge, transistors    10      10        9         10
+the same from the model's scan                9       9         9         10
+overdrive a 1 p.e. pulse needs (mV)           5.67    6.11      6.20      5.71
+============================================  ======  ========  ========  ========
+
+The tp level's sensitivity is 2.13 % of the 1 p.e. peak per mV at tt (injcal bench,
+``signoff sim signoff/lewrgc.toml injcal --corner tt``, extracted core), so a tester should hold
+``tp`` to about 0.5 mV for 1 % of charge.
+
+Curves
+------
+
+``make plots`` draws these from the curves and thdac_block benches at the four locked corners,
+on the extracted core with schematic blocks, and from the model's full scan (scripts/plots.py is
+their generator). The drawn core comes from ``make core-png``.
+
+.. image:: img/pulse.png
+   :width: 500
+
+The 1 p.e. pulse from the 35 pF SiPM at ``vt``, with ``vth`` at code 5 and ``hit``.
+
+.. image:: img/zin.png
+   :width: 500
+
+Input impedance against frequency, injector attached and SiPM removed. The dip near 1 MHz at
+ff_cold lowers the impedance, and we have not examined its cause.
+
+.. image:: img/loop.png
+   :width: 500
+
+Regulation loop gain with the 35 pF SiPM, opened at ``sense``.
+
+.. image:: img/dac.png
+   :width: 500
+
+DAC transfer, ``vth`` against code 0 to 63.
+
+.. image:: img/scurve.png
+   :width: 500
+
+Hit fraction against code in the model's full scan of eight 1 p.e.-equivalent injections a code,
+with the model's typical parameters (those of the ``model_scan`` bench at tt). The model's noise
+at ``vt`` is about 0.14 LSB rms, so the curve steps within one code.
+
+.. image:: img/jitter.png
+   :width: 500
+
+Jitter of a 1 p.e. pulse against threshold code: the rms noise at ``vt`` from ``.noise`` over the
+slew at each code's crossing. It rises steeply near the peak, so a threshold at 0.3 to 0.6 p.e.
+keeps it near its floor.
+
+.. image:: img/walk.png
+   :width: 500
+
+Time walk at code 5: delay of ``hit`` after the avalanche for 1 to 20 p.e.
+
+Operating conditions
+--------------------
+
+================================  ===================  ==========================================
+Condition                         Range                Note
+================================  ===================  ==========================================
+Supply vdd                        1.08 to 1.32 V       channel and logic on one supply
+Temperature                       0 to 70 C
+Reference current iref            10 uA
+SiPM                              35 pF (320 pF)       bench network after TOFPET2, section 2
+Bench clock of the scan logic     50 MHz
+================================  ===================  ==========================================
+
+The locked corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and
+ff_cold (1.32 V, 0 C), with the slow corners on worst-case passives and the fast one on
+best-case passives. ``make crossed`` adds nine crossed corners (doc/records/crossed.txt).
+
+Test-mode registers
+-------------------
+
+The scan logic is clocked by the tester's bench clock and gated outside test mode. Its inputs
+come from the tester's registers.
+
+=============  =====  ==========================================================================
+Signal         Bits   Function
+=============  =====  ==========================================================================
+thr_code       6      threshold code outside test mode, written by a ``thr_load`` strobe
+thr_load       1      writes ``thr_code`` into the threshold register; works with test_en low
+test_en        1      starts a scan when raised; dropping it ends the scan within three clocks
+n_inject       5      injections per code, 1 to 31; 0 ends the scan at once with valid low
+code_start     6      first code of the scan
+code_stop      6      last code; a start above the stop ends the scan at once with valid low
+code_step      6      code step; 0 is taken as 1
+=============  =====  ==========================================================================
+
+=============  =====  ==========================================================================
+Output         Bits   Function
+=============  =====  ==========================================================================
+code           6      DAC code; the scan code in test mode, the threshold register otherwise
+inject         1      test-charge strobe, 300 ns high, 1 us apart
+done           1      the scan has ended
+result         6      first code at which fewer than half of the injections fired, after an
+                      earlier code reached half
+valid          1      ``result`` holds such a code
+count          5      hits of the last finished code
+=============  =====  ==========================================================================
+
+The threshold register resets to code 5 (0.5 p.e.). In test mode the logic waits 2 us after each
+code change, fires ``n_inject`` injections 1 us apart and counts the hits. A hit is captured by a
+flop clocked by ``hit`` and cleared between injections, and reaches the clock domain through a
+two-flop synchroniser. In the flow's constraints that flop has a clock of its own on ``hit``,
+and each crossing between it and ``clk`` is bounded to half a clock period, datapath only.
+
+Scan procedure for binning
+--------------------------
+
+1. Load the idle 35 pF SiPM equivalent on ``in``, set ``tp`` to the 1 p.e.-equivalent level
+   (``tp_1pe_mv`` in the table above, about 48 mV at tt), and reset the logic.
+2. Set ``n_inject`` to 8, ``code_start`` to 0, ``code_stop`` to 63 and ``code_step`` to 1, and
+   raise ``test_en``. A full scan takes about 640 us at 50 MHz.
+3. Wait for ``done``. With ``valid`` high, ``result`` is the 50 % code of the 1 p.e.-equivalent
+   charge. A dead channel, or one stuck high, ends with ``valid`` low.
+4. Drop ``test_en``. Bin on ``result``, which lies about 10 codes above zero at tt and moves
+   with the channel's gain against its DAC.
+5. Write the working threshold with ``thr_load`` (code 5 for 0.5 p.e. at typical gain).
+
+The model's scan reports 9 at tt against the transistor threshold code of 10 (see below), so a
+bin limit set from the model is one code low at typical.
+
+Channel model
+-------------
+
+model/channel.sv is a real-number SystemVerilog model of the channel for the full 64-code scan,
+which is too long for the transistors. It solves the SiPM network on the conveyor's input
+admittance, the TIA's transimpedance, the injector's charge from the tp level, the DAC, and the
+discriminator's trip, hysteresis, delay against overdrive, width and dead time, with one seeded
+gaussian noise draw at ``vt`` per pulse. The ``model_scan`` bench (scripts/model_scan.py) runs
+each block on its own at the corner, fits the conveyor's admittance and the TIA's transimpedance
+over 10 to 300 MHz, drives the discriminator alone with the model's pulse, and passes every
+figure to the model as a plusarg. It then runs the transistor channel for the 1 p.e. peak and
+the threshold code of the 1 p.e.-equivalent injection, and the model with the scan logic for
+the full scan. No parameter is taken from the whole channel, whose peak and threshold code are
+what the model is held to. The transistor channel is superlinear at 1 p.e. while the model is
+linear, so the model's injected peak reads 7 to 10 % low and its scan one code low at some
+corners.

@@ -25,14 +25,19 @@ kit's device generators, and every channel bench simulates it as extracted.
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone with the shared lock beside it, made on
-2026-12-20 (exit 0, SIGNOFF OPEN, 1846 s on 8 cores). Every channel bench ran on the core as
-extracted by Magic from the drawn layout (capacitance only), with the other five blocks as
-hand-written SPICE. Sign-off's table calls these rows "met on the schematic", because the channel
-still holds schematic blocks; each run's cells file names the core "extracted by Magic", and
-`make test` checks that for the jitter and input impedance decks. The real-number model is not
-built, so no figure comes from the model. The value is the worst over tt (1.2 V, 27 C), ss_cold
-(1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_cold (1.32 V, 0 C) unless a corner is named.
+All figures below come from one `.ci/run` on a clean clone of commit ad87b82 with the shared
+lock beside it and an empty HOME, made on 2026-12-20. It exited 0, and all three configurations
+ended SIGNOFF PASS (the only missed figure is the stretch row jitter_320p, which gates nothing).
+It took 3320 s on 8 cores while a 2-core `make plots` ran beside it; the channel's rows took
+2651 s of that and its three planted faults 616 s.
+Every channel bench ran on the core as extracted by Magic from the drawn layout (capacitance
+only), with the other five blocks as hand-written SPICE. Sign-off's table calls these rows "met on
+the schematic", because the channel still holds schematic blocks; each run's cells file names the
+core "extracted by Magic", and `make test` checks that for the jitter and input impedance decks.
+The model rows hold the real-number model (model/channel.sv) against that transistor channel,
+with the model's parameters fitted to block benches at the same corner. The value is the worst
+over tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_cold (1.32 V, 0 C)
+unless a corner is named. doc/datasheet.rst gives every row at each corner.
 
 | Row | Limit | Value | Worst at | Source |
 |---|---|---|---|---|
@@ -47,16 +52,21 @@ built, so no figure comes from the model. The value is the worst over tt (1.2 V,
 | stability_rcg, worst of three loads | at least 45 deg | 55.8 deg | ff_cold | extracted core |
 | stability_servo | at least 45 deg | 75.3 deg | ff_cold | extracted core |
 | startup, settling after the supply ramp | at most 50 us | 8.6 us | ss_cold | extracted core |
-| scan_agreement, model scan against transistors | at most 2 codes | not measured | | model not built (pending) |
-| model_peak, model against transistors | at most 10 % | not measured | | model not built (pending) |
-| logic_bench, logic_reset | none | not measured | | not built (pending) |
-| flow_violations, slack_slow, slack_fast | none, not negative | not measured | | flow not run (pending) |
+| scan_agreement, model scan against transistors | at most 2 codes | 1 code | tt and ss_cold | model against extracted core |
+| model_peak, 1 p.e. peak, model against transistors | at most 10 % | 2.26 % | ff_cold | model against extracted core |
+| logic_bench, failures of 35 cases | none | 0 | one run | RTL with the model, Icarus |
+| logic_reset, unknown outputs after reset | none | 0 | one run | RTL, Icarus |
+| flow_violations | none | 0 | one run | routed netlist |
+| slack_slow, slack_fast, 5 % derate | not negative | 0.241 ns, 0.101 ns | one run | routed netlist |
 | jitter_320p (stretch) | at most 200 ps | 205 ps, missed | tt | extracted core |
-| model_peak_close (stretch) | at most 5 % | not measured | | model not built |
+| model_peak_close (stretch) | at most 5 % | 2.26 % | ff_cold | model against extracted core |
 
 The stability bench reached its operating point at ss_cold and ss_hot only through ngspice's
 transient fallback, which sign-off notes. Its margins there are met, and this stays open in
-signoff/pending until the deck converges directly.
+signoff/pending until the deck converges directly. The three planted faults of the channel
+configuration were caught in the same run: the DAC fed from the wrong bias line in the channel
+(scan_agreement), a DAC bit source with half its weight (dac_steps), and a scan that counts a
+code with exactly half its injections firing as low (logic_bench).
 
 The project adds rows of its own, all met in the same run:
 
@@ -81,12 +91,16 @@ DAC, the bias tree, the discriminator (one hit from a slow crossing and from a h
 every corner) and the regulation loop (at least 57 degrees) hold there. At ff 1.08 V and 1.32 V
 and fs 1.08 V, all at 70 C, the servo rails and the 1 p.e. peak at `vt` shrinks, because the
 input clamp leaks into `in`, and the stability bench at ff 1.32 V 0 C with wcs passives did not
-finish in 30 minutes. Both are listed in signoff/pending.
+finish in 30 minutes. Both are listed in signoff/pending. Of five clamp sizings tried on the
+schematic, a 4 um clamp reference with a 640 um clamp mends the leak on the extracted core, but
+with it the stability deck falls back to a transient operating point (22 minutes at tt), so the
+committed core keeps its old sizes for now (doc/failures.rst).
 
 ## Set-up
 
     make sim     # the channel benches at typical in one signoff sim, then the table of rows
     make test    # CI's test: the unit tests, then signoff run on every configuration in signoff/
+    make plots   # the datasheet's curves into doc/img (about 25 minutes on 2 cores)
 
 `make sim` runs the channel benches (TT_BENCHES in the Makefile) at tt in one `signoff sim` that
 shares the machine's cores, and `make sim CORES=2` leaves the others free. It prints each bench's
@@ -102,8 +116,10 @@ and `make crossed` runs each block's shortest bench at nine crossed corners. Bot
 figures to doc/records, failures too.
 
 The project needs ngspice 45 with its Verilator co-simulation (`ngspice vlnggen`), Verilator,
-Magic, Netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with pytest and the
-klayout module, GNU make and `signoff`, the sign-off command installed on this machine. Only the
+Icarus Verilog (iverilog -g2012), Magic, Netgen and KLayout, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `FLOW_HOME` (platform ihp-sg13g2), the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 with NumPy, matplotlib, pytest and the klayout module,
+GNU make and `signoff`, the sign-off command installed on this machine. Only the
 last line of `signoff run`, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that every failure is
 listed in signoff/pending, which `.ci/run` prints.
 
@@ -130,11 +146,16 @@ fails, falls back to a transient operating point, or leaves a missing or garbled
 | spice/channel.spice | channel level (not a listed cell), `frontend` with both conveyor loops brought out, and `frontend_open` with the discriminator's clamp loop brought out too |
 | layout/core.tcl | the drawn core, placed from the kit's device generators by Magic |
 | layout/extblock.py, layout/render.py | EXTBlock over the rppd bodies, and the layout picture |
-| rtl/scan.sv | threshold register and test-mode scan |
+| rtl/scan.sv, rtl/synchroniser.sv | threshold register and test-mode scan, and its two-flop synchroniser |
 | rtl/scan_cosim.v, rtl/logic.mk | one-vector top and the Verilator build for ngspice's d_cosim |
+| model/channel.sv | real-number model of the channel, from the SiPM cathode to `hit` |
+| model/scan_bench.sv | the model's full 64-code scan with the scan logic |
+| flow/ | the scan logic through the kit's OpenROAD flow: config.mk, constraint.sdc and run.sh |
+| benches/logic_tb.sv, benches/logic.sh | self-checking logic bench around the model, and its Icarus reset test |
+| benches/model_*.spice | block benches for the model, and the transistor channel it is held to |
 | benches/ | ngspice decks, one per row figure, block benches and recorded runs |
 | benches/sipm.spice | SiPM bench model and the bond pad with the kit's ESD diodes |
-| scripts/ | loop-gain, ringing and search programs used by benches |
+| scripts/ | loop-gain, ringing, search, model-scan, flow-report and plot programs used by benches |
 | tests/ | unit tests of those programs and of the EXTBlock script; tests/faults holds planted faults |
 | signoff/lewrgc.toml | the channel's configuration, with the locked limits and the pending list beside it |
 | signoff/core.toml | the drawn core alone (kind analog): DRC, LVS, its input impedance and the layout fault |
