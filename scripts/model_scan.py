@@ -11,7 +11,8 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from threshold_search import SearchError, hit_verdict, read_operating_point  # noqa: E402
+from threshold_search import (SearchError, first_quiet_code, hit_verdict,  # noqa: E402
+                              read_operating_point)
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 START_NS = 150.0      # inject or avalanche, after the one-shot has settled
@@ -175,18 +176,6 @@ def highest_firing_level(fires, top, span=PULSE_SPAN, resolution=PULSE_RESOLUTIO
         else:
             quiet = middle
     return firing
-
-
-def first_quiet_code(fires, codes=64):
-    """Bisection with code -1 taken as firing and code `codes` as quiet: the code that a scan reports."""
-    firing, quiet = -1, codes
-    while quiet - firing > 1:
-        middle = (firing + quiet) // 2
-        if fires(middle):
-            firing = middle
-        else:
-            quiet = middle
-    return quiet
 
 
 def code_error(model_code, transistor_code):

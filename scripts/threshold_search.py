@@ -104,8 +104,8 @@ def value_at(times, values, moment):
 
 # SEARCHES
 
-def highest_firing_code(fires, codes=CODES):
-    """Bisection with code -1 taken as firing and code `codes` as quiet."""
+def first_quiet_code(fires, codes=CODES):
+    """Bisection with code -1 taken as firing and code `codes` as quiet: the code that a scan reports."""
     firing, quiet = -1, codes
     while quiet - firing > 1:
         middle = (firing + quiet) // 2
@@ -113,6 +113,11 @@ def highest_firing_code(fires, codes=CODES):
             firing = middle
         else:
             quiet = middle
+    return quiet
+
+
+def highest_firing_code(fires, codes=CODES):
+    firing = first_quiet_code(fires, codes) - 1
     if firing < 0:
         raise SearchError("no code fires")
     return firing
