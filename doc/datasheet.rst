@@ -387,6 +387,13 @@ flop clocked by ``hit`` and cleared between injections, and reaches the clock do
 two-flop synchroniser. In the flow's constraints that flop has a clock of its own on ``hit``,
 and each crossing between it and ``clk`` is bounded to half a clock period, datapath only.
 
+In the CI run the kit's OpenROAD flow (flow/run.sh) placed and routed the logic as 515 cells on a
+160 um square die, 53 of them flip-flops. Its ``violations`` count adds the detailed router's DRC
+report, the antenna check after the last routing pass, KLayout's DRC and the slew, capacitance,
+fanout and constraint checks at both libraries. KLayout's 15 density and coverage items are left
+out of it, because those rules are judged on the whole chip after its fill. Both libraries are
+timed on the same extracted parasitics.
+
 Scan procedure for binning
 --------------------------
 

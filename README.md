@@ -66,7 +66,8 @@ transient fallback, which sign-off notes. Its margins there are met, and this st
 signoff/pending until the deck converges directly. The three planted faults of the channel
 configuration were caught in the same run: the DAC fed from the wrong bias line in the channel
 (scan_agreement), a DAC bit source with half its weight (dac_steps), and a scan that counts a
-code with exactly half its injections firing as low (logic_bench).
+code with exactly half its injections firing as low (logic_bench). The flow's violation count leaves out
+KLayout's 15 density and coverage items, which are judged on the whole chip after its fill.
 
 The project adds rows of its own, all met in the same run:
 
