@@ -194,7 +194,11 @@ Stability deck on ngspice's transient fallback
    about 10 CPU-minutes a corner. A gmin of 1e-11 brought tt and ff_cold back to a direct
    solution, but ss_cold and ss_hot still fall back. At ss_cold each discriminator channel
    alone converges in about 5 s, and the four conveyor channels together in 17 s, so the trouble
-   comes from solving many one-shots at once. This is open.
+   comes from solving many one-shots at once. On the ss_cold deck of the clean-clone CI run we
+   also tried the operating point alone with gminsteps=100, with srcsteps=100, and with both and
+   itl1=500. Each still failed gmin and source stepping and fell back to the transient. This is
+   open. Splitting the discriminator channels into a deck of their own, whose operating point
+   converges, is the next step.
 
 Highest firing code at the edge of its band
    ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave
