@@ -12,7 +12,7 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from threshold_search import (SearchError, first_quiet_code, hit_verdict,  # noqa: E402
-                              read_operating_point)
+                              narrow, read_operating_point)
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 START_NS = 150.0      # inject or avalanche, after the one-shot has settled
@@ -168,13 +168,7 @@ def highest_firing_level(fires, top, span=PULSE_SPAN, resolution=PULSE_RESOLUTIO
     """Highest threshold under top that fires, with top taken as quiet and top - span as firing."""
     if fires(top) or not fires(top - span):
         raise ScanError("the pulse test does not bracket the firing threshold")
-    firing, quiet = top - span, top
-    while quiet - firing > resolution:
-        middle = (firing + quiet) / 2
-        if fires(middle):
-            firing = middle
-        else:
-            quiet = middle
+    firing, _ = narrow(fires, top - span, top, resolution)
     return firing
 
 

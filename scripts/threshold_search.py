@@ -123,17 +123,22 @@ def highest_firing_code(fires, codes=CODES):
     return firing
 
 
-def lowest_firing_charge(fires, top=CHARGE_TOP_PE, resolution=CHARGE_RESOLUTION_PE):
-    """Middle of the last bracket, with zero charge taken as quiet."""
-    if not fires(top):
-        raise SearchError(f"{top:g} p.e. does not fire")
-    quiet, firing = 0.0, top
-    while firing - quiet > resolution:
-        middle = (quiet + firing) / 2
+def narrow(fires, firing, quiet, resolution):
+    """Halve a bracket with a firing and a quiet end until it is within resolution."""
+    while abs(quiet - firing) > resolution:
+        middle = (firing + quiet) / 2
         if fires(middle):
             firing = middle
         else:
             quiet = middle
+    return firing, quiet
+
+
+def lowest_firing_charge(fires, top=CHARGE_TOP_PE, resolution=CHARGE_RESOLUTION_PE):
+    """Middle of the last bracket, with zero charge taken as quiet."""
+    if not fires(top):
+        raise SearchError(f"{top:g} p.e. does not fire")
+    firing, quiet = narrow(fires, top, 0.0, resolution)
     return (quiet + firing) / 2
 
 
