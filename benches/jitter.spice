@@ -13,9 +13,10 @@ vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)
 
 .control
 * NOISE
-* Integrated from 10 kHz to 10 GHz at vt. Device noise is absent from the transient, so
-* this is an estimate: the rms noise over the slew at the crossing.
-noise v(xtester.xchannel.xfrontend.vt) vfire dec 20 10k 10g
+* Integrated from 10 kHz to 10 GHz at the comparator input, vt less vth, since the DAC and
+* R_D add their own noise on vth. Device noise is absent from the transient, so this is an
+* estimate: the rms noise over the slew at the crossing.
+noise v(xtester.xchannel.xfrontend.vt, xtester.xchannel.xfrontend.vth) vfire dec 20 10k 10g
 setplot noise2
 let noise_total_uv = 1e6 * onoise_total
 set noise_uv = "$&noise_total_uv"

@@ -25,7 +25,7 @@ rth vth_drive vth 20k
 cth vth 0 1p
 cw_vt vt 0 20f
 
-* THE SAME WITH THE 35 PF SIPM, FOR NOISE
+* THE SAME WITH THE 35 PF SIPM AND THE DAC AT CODE 5, FOR NOISE
 iref_n vdd iref_n 10u
 xbias_n iref_n nb1_n pb1_n nb2_n nbs_n pb3_n nb3_n pb4_n vdd 0 bias
 xcore_n in_n in_n vfb_n out_n vt_n vdd 0 nb1_n pb1_n nb2_n core
@@ -34,8 +34,17 @@ xinjector_n in_n tp inject vdd 0 injector
 xpad_n in_n vdd 0 inpad
 xsipm_n in_n 0 idle sipm csipm=35p
 vidle idle 0 dc 0 ac 1
-xdisc_n vt_n vth hit_n vdd 0 pb4_n disc
+xdisc_n vt_n vth_n hit_n vdd 0 pb4_n disc
 cw_vt_n vt_n 0 20f
+xthdac_n code5_n code4_n code3_n code2_n code1_n code0_n vth_n vdd 0 pb3_n nb3_n thdac
+cw_vth_n vth_n 0 20f
+vcode_high code_high 0 {vdd}
+rcode5_n 0 code5_n 1k
+rcode4_n 0 code4_n 1k
+rcode3_n 0 code3_n 1k
+rcode2_n code_high code2_n 1k
+rcode1_n 0 code1_n 1k
+rcode0_n code_high code0_n 1k
 
 .control
 * REST LEVELS
@@ -62,8 +71,8 @@ let transimpedance_re = real(v(vt))
 let transimpedance_im = imag(v(vt))
 wrdata transimpedance.txt transimpedance_re transimpedance_im
 
-* NOISE AT VT WITH THE SIPM
-noise v(vt_n) vidle dec 20 10k 10g
+* NOISE AT THE COMPARATOR INPUT WITH THE SIPM
+noise v(vt_n, vth_n) vidle dec 20 10k 10g
 * the integrated plot is the current one here
 let noise_uv = 1e6 * onoise_total
 echo "noise_uv = $&noise_uv"
