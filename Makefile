@@ -35,10 +35,12 @@ clean: cosim-clean
 
 # RECORDED RUNS
 # Each writes its figures to doc/records, failures too. They are not part of CI.
-RECORDS := sipm_compare kick large_pulses threshold
+RECORDS := sipm_compare kick large_pulses threshold servo_kick zin_paths
 RECORD_CORNERS = $(or $(RECORD_CORNERS_$@),tt)
 RECORD_CORNERS_kick := tt,ff_cold
 RECORD_CORNERS_threshold := tt,ss_cold,ss_hot,ff_cold
+RECORD_CORNERS_servo_kick := tt,ff_cold
+RECORD_CORNERS_zin_paths := tt,ss_cold,ss_hot,ff_cold
 RECORD_SOURCE := extracted core with schematic blocks
 
 .PHONY: records $(RECORDS)

@@ -46,9 +46,10 @@ iprobe 0 in3 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* NOISE AT VT
-* rms from 10 kHz to 10 GHz, for the jitter at each code as in the jitter bench
-noise v(xpulse.xchannel.xfrontend.vt) vfire dec 20 10k 10g
+* NOISE AT THE COMPARATOR INPUT
+* rms of vt less vth from 10 kHz to 10 GHz with the DAC at code 5, for the jitter at each
+* code as in the jitter bench
+noise v(xpulse.xchannel.xfrontend.vt, xpulse.xchannel.xfrontend.vth) vfire dec 20 10k 10g
 setplot new
 let index = vector(1)
 let noise_rms = noise2.onoise_total

@@ -81,6 +81,7 @@ def main(argv=None):
     parser.add_argument("--node", required=True)
     parser.add_argument("--start", type=float, required=True, help="kick time, s")
     parser.add_argument("--floor", type=float, default=0.002)
+    parser.add_argument("--prefix", default="", help="put before each figure's name, for two nodes of one run")
     args = parser.parse_args(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -90,9 +91,9 @@ def main(argv=None):
         print(f"ringing: {error}", file=sys.stderr)
         return 1
     if "ring_mhz" not in figures:
-        print("no ringing: a single turning point after the kick")
+        print(f"{args.node}: no ringing, a single turning point after the kick")
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{args.prefix}{name} = {value:.6g}")
     return 0
 
 

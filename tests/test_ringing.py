@@ -84,6 +84,21 @@ def test_file_round_trip_and_main(tmp_path, capsys, monkeypatch):
     assert float(printed["ring_mhz"]) == pytest.approx(150, rel=0.005)
 
 
+def test_prefix_names_the_chosen_node(tmp_path, capsys, monkeypatch):
+    times, fast = damped(150e6, 0.3)
+    _, slow = damped(50e6, 0.3)
+    with open(tmp_path / "two.txt", "w") as handle:
+        handle.write(" time v(a) v(b)\n")
+        for t, a, b in zip(times, fast, slow):
+            handle.write(f" {t:.12e} {a:.12e} {b:.12e}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for node, prefix, frequency in (("v(a)", "a_", 150), ("v(b)", "b_", 50)):
+        assert ringing.main(["two.txt", "--node", node, "--start", str(START), "--prefix", prefix]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed[f"{prefix}ring_mhz"]) == pytest.approx(frequency, rel=0.01)
+        assert "ring_mhz" not in printed
+
+
 def test_missing_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ringing.main(["absent.txt", "--node", "v(in)", "--start", "1e-8"]) == 1
