@@ -12,7 +12,24 @@ xsipm in 0 fire sipm csipm=35p
 * 4000 p.e. (800 pC) with a 40 ns decay, drawn from the cathode by the whole array
 ilyso in 0 exp(0 20m 100n 1n 101n 40n)
 
+* RESTING CLAMP LEAK
+* One finger of the input clamp (10 um of its 560 um at L = 0.3 um, spice/core.spice) at the
+* clamp's own gate, source and drain voltages. Its source follows in through a unity-gain
+* source and its drain has a supply of its own, so it takes nothing from the channel; the
+* operating point's finger current times the 56 fingers is the clamp's resting current.
+eprobe probe_s 0 in 0 1
+vprobe probe_d 0 {vdd}
+xprobe probe_d xtester.xchannel.xfrontend.xcore.clamp_gate probe_s 0 sg13_lv_nmos w=10u l=0.3u
+
 .control
+op
+let clamp_leak_ua = -56e6 * i(vprobe)
+let in_rest_mv = 1e3 * v(in)
+let clamp_gate_mv = 1e3 * v(xtester.xchannel.xfrontend.xcore.clamp_gate)
+echo "clamp_leak_ua = $&clamp_leak_ua"
+echo "in_rest_mv = $&in_rest_mv"
+echo "clamp_gate_mv = $&clamp_gate_mv"
+
 save v(in) v(xtester.xchannel.xfrontend.out)
 tran 50p 400n
 meas tran in_min min v(in) from=100n to=400n

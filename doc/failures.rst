@@ -205,7 +205,7 @@ Highest firing code at the edge of its band
    9 with a DAC unit of 1.60 um, 10 with 1.52 and 1.45 um, and 11 with 1.38 um, so the unit is
    now 1.49 um, in the middle of the widths that give 10.
 
-Servo railed at fast hot corners (open)
+Servo railed at fast hot corners
    ``make crossed`` found the output-level servo with no loop gain at ff 1.08 V, ff 1.32 V and
    fs 1.08 V, all at 70 C. At ff, 1.08 V, 70 C the trim gate sits at 1.078 V and ``out`` at
    0.95 V. The input clamp's gate follows one short-channel VGS, but V(in) is lowest at fast
@@ -226,10 +226,77 @@ Servo railed at fast hot corners (open)
    -273 mV at ss_hot, and the input impedance stayed within 34.2 Ohm at every corner run. But
    with any clamp wider than 320 um the stability deck's operating point fails gmin and source
    stepping and falls back to a transient operating point, which took 22 minutes at tt
-   against 2.5, and at ff, 1.32 V, 70 C had not finished in 10 minutes. We kept the old sizes
-   in the committed design, so CI's stability runs stay within their time, and this stays open
-   until the deck converges directly with the wider clamp (a nodeset on ``clamp_gate`` is the
-   first thing to try).
+   against 2.5, and at ff, 1.32 V, 70 C had not finished in 10 minutes.
+
+   No width fixes a reference that sits on vss: the clamp's gate followed one VGS of a 1 um
+   diode at 0.39 V, while its source sits on V(in), one VGS2 of M2, which is lowest at fast hot
+   corners, and at 1.1 V of VDS a 0.13 um device also loses about 29 mV more threshold to DIBL
+   than at 0.39 V (10 nA/um, ff, 70 C; 20 mV at L = 0.3 um, tt). The clamp's gate is now
+   referred to V(in) itself: a diode-connected replica finger of M2 at M2's density, a reference of the
+   clamp's L = 0.3 um with its drain on vdd like the clamp's and its source on the replica, held
+   at the feed current by a loop through the replica's mirror, and under it a drop of
+   n VT ln(k) from a 1 um follower and a 240 um diode on a shared source. At rest the clamp then
+   sits at a fixed fraction of the reference's density at every corner. The clamp is 560 um
+   wide with a 36 um cap_cmim on its gate. On the extracted core the resting leak is 0.77 to
+   1.95 uA at the four locked and nine crossed corners (1.70 uA at ff, 1.08 V, 70 C), ``in``
+   falls to -252 mV at ss_hot in a 511 keV pulse, the input impedance is at most 33.3 Ohm
+   (34.2 Ohm at 1.05 V), eight 1 p.e. pulses give eight hits at ff_hot_low, ff_hot and
+   fs_hot_low, and the 1 p.e. peak reads 35.6, 38.2 and 35.5 mV there (rows in
+   signoff/hot.toml). A copy of the stability deck with the four regulation and servo channels
+   reaches its operating point without the transient fallback at tt, ss_cold, ss_hot and
+   ff_cold, with at least 53.9 degrees on the regulation loop and 74.5 on the servo, and at
+   the three fast hot corners above the servo has 81 to 87 degrees. The notes below give the
+   steps on the way.
+
+Input clamp: a fixed drop under the reference
+   The first version of the replica-referred clamp took its drop as 0.2 V across a 64 kOhm
+   rppd string carrying the 3.1 uA feed (640 um clamp, 5 um reference). On the schematic the
+   resting leak ran from 0.55 uA at ss, 1.32 V, 0 C to 7.2 uA at ff, 1.08 V, 70 C. A fixed drop
+   divides the reference's density by exp(drop / n VT), which is nearly four times less at 70 C
+   than at 0 C, and the wcs and bcs resistors moved the drop from 0.177 to 0.229 V. The drop is
+   now the difference of two gate-source voltages at a density ratio, which grows with
+   temperature as n VT does; the leak then spread only 2.2 times over the thirteen corners.
+   The follower has to run at a higher density than the reference for that: a 5 um follower
+   finger beside the reference's own gave 5.5 to 8.7 uA with a 300 um diode, and the 1 um
+   follower with a 20 um reference and a 200 um diode gave 0.73 to 1.82 uA (480 um clamp).
+
+Input clamp: gate pulled down by its own capacitance
+   A clamp at L = 0.3 um has several times the gate area of the old one at 0.13 um, and while
+   ``in`` falls its gate-source capacitance pulls ``clamp_gate`` down with it. With a 640 um
+   clamp and the old 0.6 pF (20 um cap_cmim) on the gate, ``clamp_gate`` fell 0.18 V and ``in``
+   reached -271 mV at ss_hot on the schematic. The capacitor mattered more than the width: a
+   36 um cap_cmim (about 2 pF) with a 480 um clamp gave -222 mV, an 800 um clamp with the
+   0.6 pF -251 mV. With the reference at the low density that a 1 uA leak needs, a
+   480 um clamp gave -260 mV, so it is 560 um, with the diode widened to 240 um to keep the
+   leak: -250 mV on the schematic and -252 mV on the extracted core.
+
+Input clamp: the reference loop's poles
+   The reference, the replica and the replica's mirror form a loop that holds ``clamp_ref``.
+   Without a capacitor of its own a 100 nA step into ``clamp_ref`` overshot by 6 %, and 100 fF
+   more on ``rep``, a load that the wiring could add, raised that to 40 %: the two nodes' poles
+   sat close together. A 4 um by 4 um PMOS capacitor to vdd on ``clamp_ref`` makes that node
+   the dominant pole: the step settles without overshoot at tt,
+   ss_cold, ff_cold and ff, 1.32 V, 70 C, also with 30 fF added on ``rep``.
+
+Input clamp at fast hot crossed corners (open)
+   The replica-referred gate sits a fixed density under the reference, so the clamp turns on a
+   fixed step under V(in), and V(in) is lowest at fast hot corners. There a 511 keV pulse now
+   takes ``in`` below -300 mV on the extracted core: -327 mV at ff, 1.08 V, 70 C, -318 mV at
+   ff, 1.32 V, 70 C and -312 mV at fs, 1.08 V, 70 C (``signoff sim corners/crossed.toml
+   input_clamp``), against -252 mV at ss_hot, the worst of the four locked corners that the
+   row covers. The old clamp held those corners near -220 mV on the schematic, but only by
+   leaking 25 to 55 uA. ``clamp_gate`` falls about 0.1 V during the pulse there. On the
+   schematic at ff, 1.08 V, 70 C a 48 um cap_cmim in place of the 36 um one gave -297 mV, an
+   extra 200 um2 PMOS capacitor to vdd -287 mV, and a 720 um clamp with a 310 um diode
+   -310 mV. The 36 um cap_cmim is as tall as Cc's, and the free end of the PMOS row holds about
+   a third of that PMOS capacitor, so this stays open.
+
+Layout: shift bus across the out riser
+   The first drawing of the clamp network ran ``shift`` on Metal4 along the NMOS row, across
+   Cc's ``out`` riser, which came up on Metal4 from the trim device's x through what had been
+   an empty stretch of the row, and LVS found ``shift`` joined to ``out``. The riser now comes
+   up between the clamp network's two Metal5 risers, where the NMOS row has no Metal4, and the
+   script stops with an error if the feeds leave that window.
 
 Model: one TIA pole overstated the injected peak
    The first cut of the channel model gave the TIA the single pole of its -3 dB point (2.6 ns at

@@ -9,9 +9,15 @@ set sink_b {w 2 l 1 nf 7}
 set load_half {w 2 l 1 nf 11}
 set trim_size {w 4 l 1 nf 6}
 set clamp_size {w 2 l 0.5 nf 1}
-set inclamp_size {w 10 l 0.13 nf 32}
-set clamp_ref_size {w 1 l 0.13 nf 1}
-set clamp_feed_size {w 1 l 1 nf 1}
+set inclamp_size {w 10 l 0.3 nf 56}
+# input clamp network: replica block (replica, mirror, two sink fingers), reference, follower,
+# diode, and the two feeds side by side
+set clamp_rep_size {w 5 l 0.5 nf 4}
+set clamp_ref_size {w 5 l 0.3 nf 4}
+set clamp_shift_size {w 1 l 0.3 nf 1}
+set clamp_diode_size {w 10 l 0.3 nf 24}
+set clamp_feed_size {w 1.25 l 1 nf 2}
+set clamp_ref_cap_size {w 4 l 4 nf 1}
 set stack_size {w 2 l 1 nf 5}
 # Each 4 um mirror unit is two 2 um fingers with one drain between two sources, so that a
 # unit of either kind can sit anywhere in the row.
@@ -19,7 +25,7 @@ set mirror_pattern {x d o d d o d d o d d o d d o d x}
 set rt_size {w 1 l 20}
 set cc_side 36
 set c12_side 22
-set clamp_cap_side 20
+set clamp_cap_side 36
 set cvt_side 6
 
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -284,8 +290,8 @@ proc bottom_exit {x cap_floor bottom_y} {
 load core_build -silent
 
 # PMOS ROW
-# mirror | trim | clamp feed | load A | IB2 A | IB2 B | load B, rings shared. Load and IB2
-# halves in ABBA order share one centroid.
+# mirror | trim | clamp_ref capacitor | clamp feeds | load A | IB2 A | IB2 B | load B, rings
+# shared. Load and IB2 halves in ABBA order share one centroid.
 set p_y 0
 set p_wide 4
 set p_ring_bottom [expr {$p_y - $p_wide / 2.0 - 1.055}]
@@ -293,7 +299,8 @@ set p_ring_top [expr {$p_y + $p_wide / 2.0 + 1.055}]
 set p_row [row_buses $p_ring_bottom $p_ring_top]
 
 set mirror_size [dict create w 2 l 1 nf [expr {2 * [llength $mirror_pattern]}]]
-set pmos_order [list mirror $mirror_size trim $trim_size clamp_feed $clamp_feed_size \
+set pmos_order [list mirror $mirror_size trim $trim_size clamp_ref_cap $clamp_ref_cap_size \
+    clamp_feed $clamp_feed_size \
     load_a $load_half ib2_a $ib2_half ib2_b $ib2_half load_b $load_half]
 set x 0
 set previous 0
@@ -317,7 +324,8 @@ set s_mirror [strap $g_mirror $p_row $mirror_nets $mirror_gates vdd vdd {vt}]
 
 set nf [dict get $trim_size nf]
 set s_trim [strap $g_trim $p_row [alternate $nf vdd out] [repeat $nf vfb] vdd vdd {out}]
-set s_clamp_feed [strap $g_clamp_feed $p_row {vdd clamp_gate} {pb1} vdd vdd]
+set s_clamp_ref_cap [strap $g_clamp_ref_cap $p_row {vdd vdd} {clamp_ref} vdd vdd]
+set s_clamp_feed [strap $g_clamp_feed $p_row {clamp_ref vdd clamp_gate} {pb1 pb1} vdd vdd]
 set nf [dict get $load_half nf]
 set s_load_a [strap $g_load_a $p_row [alternate $nf vdd out] [repeat $nf pb1] vdd vdd {out}]
 set s_load_b [strap $g_load_b $p_row [alternate $nf vdd out] [repeat $nf pb1] vdd vdd {out}]
@@ -346,8 +354,9 @@ set c12_x [expr {$clamp_cap_x + $clamp_cap_side / 2.0 + 1.24 + $c12_side / 2.0}]
 set cap_right [expr {$c12_x + $c12_side / 2.0 + 0.6}]
 
 # NMOS ROW
-# TIA stack ts5..ts1 over the mirror, then clamp reference | input clamp | sink A | M1 |
-# sink B | M2 | output clamp. The sink halves sit on either side of M1.
+# TIA stack ts5..ts1 over the mirror, then the clamp's replica block | reference | follower |
+# diode | input clamp | sink A | M1 | sink B | M2 | output clamp. The sink halves sit on either
+# side of M1.
 set n_wide 10
 set n_ring_bottom [expr {$p_gate + 3.4}]
 set n_y [expr {$n_ring_bottom + $n_wide / 2.0 + 1.055}]
@@ -369,7 +378,8 @@ foreach {name lower upper} {ts1 n1 tin  ts2 n1 n2  ts3 n3 n2  ts4 n3 n4  ts5 vss
     set x [expr {$x - 2 * $stack_half + 0.16}]
 }
 
-set nmos_order [list clamp_ref $clamp_ref_size inclamp $inclamp_size \
+set nmos_order [list clamp_rep $clamp_rep_size clamp_ref $clamp_ref_size \
+    clamp_shift $clamp_shift_size clamp_diode $clamp_diode_size inclamp $inclamp_size \
     sink_a $sink_a m1 $m1_size sink_b $sink_b m2 $m2_size clamp $clamp_size]
 
 # The conveyor starts where sink B, and the in pin at its end, clears the capacitor row, so
@@ -393,7 +403,14 @@ foreach {name size} $nmos_order {
     set previous $half
 }
 
-set s_clamp_ref [strap $g_clamp_ref $n_row {vss clamp_gate} {clamp_gate} vss vss]
+# replica block: the mirror's clamp_ref and the sink's shift leave on Metal4
+set s_clamp_rep [strap $g_clamp_rep $n_row {clamp_ref vss shift vss rep} {rep rep rep rep} vss vss \
+    {clamp_ref shift}]
+set s_clamp_ref [strap $g_clamp_ref $n_row {rep vdd rep vdd rep} [repeat 4 clamp_ref] vdd vss]
+set s_clamp_shift [strap $g_clamp_shift $n_row {vdd shift} {clamp_ref} vdd vss {shift}]
+set nf [dict get $clamp_diode_size nf]
+set s_clamp_diode [strap $g_clamp_diode $n_row [alternate $nf shift clamp_gate] [repeat $nf clamp_gate] \
+    shift vss]
 set nf [dict get $inclamp_size nf]
 set s_inclamp [strap $g_inclamp $n_row [alternate $nf vdd in] [repeat $nf clamp_gate] vdd vss]
 set nf [dict get $sink_a nf]
@@ -409,7 +426,7 @@ set s_clamp [strap $g_clamp $n_row {out vdd} {vdd} out vss]
 set n_right [expr {[dict get $g_clamp x] + [dict get $g_clamp ring_x]}]
 set stack_left [expr {[dict get $g_ts5 x] - [dict get $g_ts5 ring_x]}]
 set stack_right [expr {[dict get $g_ts1 x] + [dict get $g_ts1 ring_x]}]
-set conveyor_left [expr {[dict get $g_clamp_ref x] - [dict get $g_clamp_ref ring_x]}]
+set conveyor_left [expr {[dict get $g_clamp_rep x] - [dict get $g_clamp_rep ring_x]}]
 
 # JOINS ALONG THE ROWS
 hwire metal2 $p_lower [expr {$p_left + 0.2}] [expr {max($p_right, $n_right) - 0.2}]
@@ -463,15 +480,50 @@ vwire metal5 $inclamp_vdd $p_lower $n_lower
 stack 2 5 $inclamp_vdd $p_lower
 stack 2 5 $inclamp_vdd $n_lower
 
-# clamp_gate: feed drain up to the gate bus on Metal5, and the reference diode onto it
-set feed_x [span_mid $s_clamp_feed upper,clamp_gate]
-vwire metal5 $feed_x $p_upper $n_gate
-stack 3 5 $feed_x $p_upper
-stack 2 5 $feed_x $n_gate
-set ref_x [contact_x $g_clamp_ref 1]
-vwire metal3 $ref_x $n_upper $n_gate
-via via2 $ref_x $n_gate
-hwire metal2 $n_gate [expr {min($feed_x, $ref_x) - 0.2}] [lindex [dict get $s_inclamp gate,clamp_gate] 1]
+# CLAMP NETWORK
+# rep: replica block to the reference sources on Metal3
+hwire metal3 $n_upper [lindex [dict get $s_clamp_rep upper,rep] 0] [lindex [dict get $s_clamp_ref upper,rep] 1]
+# vdd: reference and follower drains on their lower bus, fed on Metal5 like the clamp's
+hwire metal2 $n_lower [lindex [dict get $s_clamp_ref lower,vdd] 0] [lindex [dict get $s_clamp_shift lower,vdd] 1]
+set ref_vdd [span_mid $s_clamp_ref lower,vdd]
+vwire metal5 $ref_vdd $p_lower $n_lower
+stack 2 5 $ref_vdd $p_lower
+stack 2 5 $ref_vdd $n_lower
+# shift: sink finger and follower source along Metal4, down onto the diode's source bus
+set shift_x [contact_x $g_clamp_diode 2]
+hwire metal4 $n_high [lindex [dict get $s_clamp_rep high,shift] 0] [expr {$shift_x + 0.2}]
+vwire metal4 $shift_x $n_lower $n_high
+stack 2 4 $shift_x $n_lower
+# clamp_ref: mirror drain up to the gate bus of the reference and the follower
+set cref_x [contact_x $g_clamp_rep 0]
+vwire metal4 $cref_x $n_high $n_gate
+stack 2 4 $cref_x $n_gate
+hwire metal2 $n_gate [expr {$cref_x - 0.2}] [lindex [dict get $s_clamp_shift gate,clamp_ref] 1]
+# clamp_gate: diode drains to the gate bus of the input clamp
+set diode_x [contact_x $g_clamp_diode [expr {[dict get $clamp_diode_size nf] - 1}]]
+vwire metal3 $diode_x $n_upper $n_gate
+via via2 $diode_x $n_gate
+hwire metal2 $n_gate [expr {$diode_x - 0.2}] [lindex [dict get $s_inclamp gate,clamp_gate] 1]
+# PMOS side: the capacitor's gate onto the clamp_ref feed's drain
+set cap_gate_x [span_mid $s_clamp_ref_cap gate,clamp_ref]
+hwire metal3 $p_upper [expr {$cap_gate_x - 0.2}] [lindex [dict get $s_clamp_feed upper,clamp_ref] 1]
+vwire metal3 $cap_gate_x $p_upper $p_gate
+via via2 $cap_gate_x $p_gate
+# clamp_ref and clamp_gate from the feeds up to the NMOS gate buses on Metal5. The two gate-bus
+# pieces on Metal2 and the Metal4 shift bus must stay apart, which holds while the feeds sit
+# over the diode, left of its clamp_gate riser.
+set feed_gate_x [span_mid $s_clamp_feed upper,clamp_gate]
+if {$cap_gate_x < $shift_x + 1.0 || $feed_gate_x < $cap_gate_x + 1.5 || $feed_gate_x > $diode_x} {
+    error "clamp feeds at $cap_gate_x and $feed_gate_x no longer sit between $shift_x and $diode_x"
+}
+hwire metal2 $n_gate [expr {$cref_x - 0.2}] [expr {$cap_gate_x + 0.2}]
+vwire metal5 $cap_gate_x $p_gate $n_gate
+stack 2 5 $cap_gate_x $p_gate
+stack 2 5 $cap_gate_x $n_gate
+hwire metal2 $n_gate [expr {$feed_gate_x - 0.2}] [expr {$diode_x + 0.2}]
+vwire metal5 $feed_gate_x $p_upper $n_gate
+stack 3 5 $feed_gate_x $p_upper
+stack 2 5 $feed_gate_x $n_gate
 
 # nb1: the two sink halves, over the M1 gate on Metal5
 set nb1_a [span_mid $s_sink_a gate,nb1]
@@ -520,7 +572,7 @@ mim clamp_cap $clamp_cap_x [expr {$cap_floor + $clamp_cap_side / 2.0 + 0.6}] $cl
 mim c12 $c12_x [expr {$cap_floor + $c12_side / 2.0 + 0.6}] $c12_side
 rect metal5 [expr {$cc1_x + $cc_side / 2.0}] $cap_floor [expr {$cc2_x - $cc_side / 2.0}] [expr {$cap_floor + $cc_side + 1.2}]
 rect metal5 [expr {$clamp_cap_x + $clamp_cap_side / 2.0}] $cap_floor [expr {$c12_x - $c12_side / 2.0}] \
-    [expr {$cap_floor + $clamp_cap_side + 1.2}]
+    [expr {$cap_floor + min($clamp_cap_side, $c12_side) + 1.2}]
 
 # Each top plate leaves on its own TopMetal1 strap down to a TopVia1 under the row, since
 # TopMetal1 running along the row would sit within 1.64 um of the plates. Bottom plates
@@ -539,7 +591,8 @@ stack 2 4 $rt_vss $rt_top
 # Cc: tin below from the stack riser, out on top of both down to the trim drains
 vwire metal4 $tin_drop $n_upper $bottom_y
 bottom_exit $tin_drop $cap_floor $bottom_y
-set out_riser [dict get $g_trim x]
+# between the clamp network's two Metal5 risers, where the NMOS row has no Metal4
+set out_riser [expr {($cap_gate_x + $feed_gate_x) / 2.0}]
 top_exit $cc1_x $cap_floor $top_y
 top_exit $out_riser $cap_floor $top_y
 hwire metal5 $top_y $cc1_x $out_riser

@@ -16,14 +16,41 @@ xc12 g1 vss cap_cmim w=22u l=22u
 xsink in nb1 vss vss sg13_lv_nmos w=30u l=1u ng=15
 
 * INPUT CLAMP
-* Off at rest. A large pulse pulling in below about 0.1 V turns it on, and it feeds
-* the array current from vdd so that in stays above -0.3 V.
-xinclamp vdd clamp_gate in vss sg13_lv_nmos w=320u l=0.13u ng=32
-* gate near one short-channel VGS at low density, held by its own decoupling
-xclamp_ref clamp_gate clamp_gate vss vss sg13_lv_nmos w=1u l=0.13u
-xclamp_feed clamp_gate pb1 vdd vdd sg13_lv_pmos w=1u l=1u
-* A MOS capacitor here left the operating point without a solution at ff_cold.
-xclamp_cap clamp_gate vss cap_cmim w=20u l=20u
+* Off at rest. A large pulse pulling in below about 0.1 V turns it on, and it feeds the array
+* current from vdd so that in stays above -0.3 V. Its gate is referred to a replica of V(in)
+* through a reference device of the clamp's own L at the clamp's VDS, less a drop of
+* n VT ln(k), so that at rest the clamp carries a fixed fraction of the reference current
+* (about 1 uA) at every corner, whatever V(in), the threshold and DIBL do.
+* 560 um at L = 0.3 um holds in at -0.25 V at ss_hot with the gate capacitor below; L as
+* the reference's, long enough that DIBL differs little between them
+xinclamp vdd clamp_gate in vss sg13_lv_nmos w=560u l=0.3u ng=56
+* Replica of V(in): one 5 um finger of M2 at M2's 0.625 uA/um, fed 3.1 uA through the reference
+xclamp_rep rep rep vss vss sg13_lv_nmos w=5u l=0.5u
+* Reference, the clamp's L with its drain on vdd like the clamp's and its source on the replica
+* like the clamp's on in. 20 um at 3.1 uA, 0.16 uA/um, a low density that the drop divides.
+xclamp_ref vdd clamp_ref rep vss sg13_lv_nmos w=20u l=0.3u ng=4
+* One replica finger as the mirror closes the loop: clamp_ref settles where the reference
+* carries the feed's 3.1 uA
+xclamp_mirror clamp_ref rep vss vss sg13_lv_nmos w=5u l=0.5u
+* 3.1 uA each from pb1 at its 2.5 uA/um, to the reference loop and to the drop's diode
+xclamp_feed clamp_ref pb1 vdd vdd sg13_lv_pmos w=1.25u l=1u
+xclamp_feed_diode clamp_gate pb1 vdd vdd sg13_lv_pmos w=1.25u l=1u
+* 16 um2 of gate that makes clamp_ref the loop's dominant pole: no overshoot at any corner
+xclamp_ref_cap vdd clamp_ref vdd vdd sg13_lv_pmos w=4u l=4u
+* DROP
+* A follower at 3.1 uA/um and a diode at 0.013 uA/um share their source shift, so the gate
+* sits n VT ln(k) under clamp_ref. The drop grows with temperature as the clamp's subthreshold
+* slope does (0.15 V at 0 C, 0.17 to 0.18 V at 70 C), and the leak stays within 0.7 to 2 uA.
+* 1 um at 3.1 uA/um, twenty times the reference's density
+xclamp_shift vdd clamp_ref shift vss sg13_lv_nmos w=1u l=0.3u
+* 240 um sets the ratio for about 1 uA of leak in the 560 um clamp
+xclamp_diode clamp_gate clamp_gate shift vss sg13_lv_nmos w=240u l=0.3u ng=24
+* 6.25 uA, two fingers of the replica, for the follower and the diode
+xclamp_sink shift rep vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+* About 2 pF, with the diode's own gate, holds the clamp's gate while in falls and the clamp's
+* gate-source capacitance pulls it down. With the old 0.6 pF a 640 um clamp let in reach
+* -0.27 V at ss_hot.
+xclamp_cap clamp_gate vss cap_cmim w=36u l=36u
 
 * OUTPUT LOAD
 * main source carries 110 uA, the trim device the rest
