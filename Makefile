@@ -1,7 +1,7 @@
 CONFIG := signoff/lewrgc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-TT_BENCHES := zin stability jitter power pulse_train threshold channel_scan startup injcal
+TT_BENCHES := zin stability stability_disc jitter power pulse_train threshold channel_scan startup injcal
 CORES ?= $(shell nproc)
 SIM_OUT ?= build/signoff/sim
 
@@ -23,11 +23,16 @@ sim: build
 
 # Every configuration in signoff/ runs whole. A failing one does not stop the others, and
 # the target fails if any did. Sign-off's table calls the channel rows schematic while any block
-# is, so the jitter and zin decks are checked here for the extracted core.
+# is, so the jitter and zin decks are checked here for the extracted core. Sign-off only notes
+# an operating point that fell back to a transient one, so the stability logs are checked here.
 test: build unit
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	for cells in build/signoff/lewrgc/spec/jitter/*/cells.spice build/signoff/lewrgc/spec/zin/*/cells.spice; do \
 	  grep -q "core, extracted by Magic" $$cells || { echo "$$cells: no extracted core"; status=1; }; \
+	done; \
+	for log in build/signoff/lewrgc/spec/stability/*/run.log build/signoff/lewrgc/spec/stability_disc/*/run.log; do \
+	  test -f $$log || { echo "$$log: missing"; status=1; continue; }; \
+	  ! grep -q "Transient op" $$log || { echo "$$log: transient operating point"; status=1; }; \
 	done; exit $$status
 
 clean: cosim-clean

@@ -175,3 +175,28 @@ simulation that shows it before it was fixed.
        checks cut. ``test_en`` gets the same bound into its synchroniser.
      - ``flow_violations``, ``slack_slow``, ``slack_fast``.
 
+
+Review of the channel after the specification was built
+--------------------------------------------------------
+
+A third review read the landed netlists, the extracted core and the benches, and ran single
+benches at single corners, locked and crossed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The eleven-channel stability deck reached its operating point only through ngspice's
+       transient fallback at the slow corners, took the largest share of CI's time, and did not
+       finish in 30 minutes at ff, 1.32 V, 0 C with wcs passives.
+     - medium
+     - The regulation loop and servo (``stability``) and the discriminator's clamp over codes 3
+       to 9 (``stability_disc``) each solve one channel at a time, one load or code per
+       operating point, with one probe excited per AC run and tester pins of their own.
+     - ``stability_rcg``, ``stability_servo`` and ``stability_disc`` at every locked corner, and
+       both decks in ``make crossed``. ``make test`` fails if a stability log holds
+       "Transient op", and ``.ci/run`` prints the CI time.

@@ -192,13 +192,35 @@ Stability deck on ngspice's transient fallback
    With the discriminator's clamp opened in seven more channels, the stability deck's operating
    point failed in gmin and source stepping at every corner, and the transient fallback took
    about 10 CPU-minutes a corner. A gmin of 1e-11 brought tt and ff_cold back to a direct
-   solution, but ss_cold and ss_hot still fall back. At ss_cold each discriminator channel
-   alone converges in about 5 s, and the four conveyor channels together in 17 s, so the trouble
-   comes from solving many one-shots at once. On the ss_cold deck of the clean-clone CI run we
-   also tried the operating point alone with gminsteps=100, with srcsteps=100, and with both and
-   itl1=500. Each still failed gmin and source stepping and fell back to the transient. This is
-   open. Splitting the discriminator channels into a deck of their own, whose operating point
-   converges, is the next step.
+   solution, but ss_cold and ss_hot still fell back, taking 1,254 s at ss_cold in the
+   clean-clone CI run. On that deck we also tried the operating point alone with
+   gminsteps=100, with srcsteps=100, and with both and itl1=500, and each still fell back.
+
+   Splitting the discriminator channels into a deck of their own was not enough. That deck,
+   with the closed channel it needs so that sign-off finds the disc cell, fell back at ss_hot,
+   and the conveyor deck's four channels fell back at fs, 1.08 V, 70 C. The trouble is the
+   number of channels in one circuit, not any one of them. At ss_hot each discriminator
+   channel converged beside the closed channel in 5 to 6 s, and the seven open channels alone
+   in 25 s, but the seven with the closed one fell back after 124 s of stepping. At fs, 1.08 V,
+   70 C each conveyor channel converged in 5 s and two in 10 s, while three took 46 s or fell
+   back. Nodesets on each one-shot's logic nodes at their idle levels did not help.
+
+   Each deck now solves one case at a time. The stability deck holds one channel and steps its
+   SiPM load (none, 35 pF, 320 pF) by alterparam and reset, and the stability_disc deck steps
+   the code of one open channel from 3 to 9 beside the closed one. Each case gets an operating
+   point of its own, and both decks converge directly at the four locked and the nine crossed
+   corners. The stability deck takes about 30 CPU-s a corner and stability_disc about 80.
+
+Stability deck: channels coupled through shared tester pins
+   The eleven-channel deck excited every probe in the same AC run, and its channels shared the
+   tp level (50 Ohm) and the inject line (100 Ohm). Each loop then read some of the others'
+   injection. At tt the clamp loop at code 6 read 66.3 degrees with all seven clamp probes
+   excited, and 56.3 with its own probe alone in the same circuit. The clamp margins over codes
+   3 to 9 read 54.4 to 66.3 degrees where they are 56.3 to 58.0, and the regulation loop
+   without a SiPM read 58.96 where it is 59.22. With four conveyor channels on shared pins the
+   all-probe run still differed from one probe at a time by 0.2 degrees, and with pins of
+   their own the two agreed to the printed digit. Each AC run now excites one probe, and every
+   channel has pins of its own.
 
 Highest firing code at the edge of its band
    ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave
