@@ -213,8 +213,12 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - extracted core
 
 The 320 pF stretch row is missed by 5 ps. doc/failures.rst gives the noise analysis and the
-attempts so far. The stability bench reached its operating point at ss_cold and ss_hot only
-through ngspice's transient fallback, which sign-off notes. Its margins there are met.
+attempts so far. The stability figures here and in the next table come from the eleven-channel
+deck, which reached its operating point at ss_cold and ss_hot only through ngspice's transient
+fallback, and whose shared tester pins coupled its probes. The split decks (signoff sim at each
+corner, extracted core) give stability_rcg 59.2, 61.7, 63.5 and 56.1 degrees,
+stability_servo 77.0, 76.5, 78.4 and 75.2, and stability_disc 56.3, 63.2, 68.9 and 52.4 at tt,
+ss_cold, ss_hot and ff_cold.
 
 .. list-table:: Rows of our own
    :header-rows: 1

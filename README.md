@@ -61,9 +61,15 @@ unless a corner is named. doc/datasheet.rst gives every row at each corner.
 | jitter_320p (stretch) | at most 200 ps | 205 ps, missed | tt | extracted core |
 | model_peak_close (stretch) | at most 5 % | 2.26 % | ff_cold | model against extracted core |
 
-The stability bench reached its operating point at ss_cold and ss_hot only through ngspice's
-transient fallback, which sign-off notes. Its margins there are met, and this stays open in
-signoff/pending until the deck converges directly. The three planted faults of the channel
+In that run the stability bench, eleven channels in one circuit, reached its operating point at
+ss_cold and ss_hot only through ngspice's transient fallback. It has since been split into
+`stability` (the regulation loop with its three loads, and the servo) and `stability_disc` (the
+discriminator's clamp at codes 3 to 9). Each solves one channel at a time, excites one probe per
+AC run, and reaches its operating point directly at the four locked and the nine crossed
+corners. The old deck excited every probe at once on shared tester pins, which moved the clamp
+loop's readings by up to 10 degrees (doc/failures.rst). With the split decks on the extracted
+core, stability_rcg reads 59.2 degrees at tt and 56.1 at ff_cold, stability_servo 77.0 and
+75.2, and stability_disc 56.3 and 52.4 (signoff sim at each corner). The three planted faults of the channel
 configuration were caught in the same run: the DAC fed from the wrong bias line in the channel
 (scan_agreement), a DAC bit source with half its weight (dac_steps), and a scan that counts a
 code with exactly half its injections firing as low (logic_bench). The flow's violation count leaves out
@@ -92,7 +98,10 @@ DAC, the bias tree, the discriminator (one hit from a slow crossing and from a h
 every corner) and the regulation loop (at least 57 degrees) hold there. At ff 1.08 V and 1.32 V
 and fs 1.08 V, all at 70 C, the servo rails and the 1 p.e. peak at `vt` shrinks, because the
 input clamp leaks into `in`, and the stability bench at ff 1.32 V 0 C with wcs passives did not
-finish in 30 minutes. Both are listed in signoff/pending. Of five clamp sizings tried on the
+finish in 30 minutes. The servo is listed in signoff/pending. The split stability decks have since
+reached their operating points directly at all nine crossed corners (signoff sim on
+corners/crossed.toml, extracted core): the regulation loop holds at least 56.7 degrees wherever
+the servo has loop gain, and the clamp loop at least 49.9 degrees (fs, 1.32 V, 0 C). Of five clamp sizings tried on the
 schematic, a 4 um clamp reference with a 640 um clamp mends the leak on the extracted core, but
 with it the stability deck falls back to a transient operating point (22 minutes at tt), so the
 committed core keeps its old sizes for now (doc/failures.rst).
@@ -107,14 +116,14 @@ committed core keeps its old sizes for now (doc/failures.rst).
 shares the machine's cores, and `make sim CORES=2` leaves the others free. It prints each bench's
 figures and ends with sign-off's table of every row against its limit, which stays in
 build/signoff/sim/spec/table.md with values.csv beside it. With enough cores the run lasts as
-long as its slowest bench, the stability deck or the co-simulated channel scan.
+long as its slowest bench.
 
 `make layout` draws the core with Magic into build/layout/core.gds, and `make build` (which
 `make test` runs first) includes it. `make core-png` redraws doc/img/core_layout.png from it.
 `make records` repeats the recorded runs (network SiPM against a plain capacitor, the kick of the
 regulation loop at tt and ff_cold, large pulses, the highest firing code at the locked corners),
-and `make crossed` runs each block's shortest bench at nine crossed corners. Both write their
-figures to doc/records, failures too.
+and `make crossed` runs every channel bench and each block's shortest bench at nine crossed
+corners, one signoff sim a bench. Both write their figures to doc/records, failures too.
 
 The project needs ngspice 45 with its Verilator co-simulation (`ngspice vlnggen`), Verilator,
 Icarus Verilog (iverilog -g2012), Magic, Netgen and KLayout, OpenROAD and Yosys with
