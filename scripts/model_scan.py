@@ -11,13 +11,14 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from threshold_search import (SearchError, first_quiet_code, hit_verdict,  # noqa: E402
-                              narrow, read_operating_point)
+from threshold_search import (PE_PER_CODE, SearchError, first_quiet_code,  # noqa: E402
+                              hit_verdict, narrow, read_operating_point, transient_lines)
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 START_NS = 150.0      # inject or avalanche, after the one-shot has settled
 QUIET_NS = 50.0
 WINDOW_NS = 40.0    # the hit of a firing code comes within 15 ns
+LEAD_NS = 5.0       # the pulse's own step starts this long before it
 CALIBRATION_LEVELS = (20e-3, 40e-3)
 PULSE_RESOLUTION = 0.2e-3
 PULSE_SPAN = 20e-3
@@ -242,7 +243,7 @@ class Runs:
         stop_ns = START_NS + WINDOW_NS
         self.channel(name, code, fire, tp_level, inject, [
             "save v(hit) v(xtester.xchannel.xfrontend.vt)",
-            f"tran {step_ns:g}n {stop_ns:g}n",
+            *transient_lines(step_ns, stop_ns, START_NS - LEAD_NS),
             "set wr_singlescale",
             f"wrdata {name}.txt v(hit) v(xtester.xchannel.xfrontend.vt)",
         ])
@@ -279,7 +280,7 @@ class Runs:
             "alter rsignal = 100",
             f"alter vthreshold dc = {threshold!r}",
             f"alter @vsignal[pwl] = [ 0 {vt_rest!r} 200n {vt_rest!r} {points} ]",
-            "tran 0.02n 250n 150n 0.05n",
+            *transient_lines(0.05, 250, 200 - LEAD_NS, start_ns=150),
             "meas tran top max v(hit) from=190n",
             "let fired = top > 0.5 * v(vdd_block)[0]",
             "echo \"fired = $&fired\"",
@@ -335,7 +336,8 @@ def main(argv=None):
         runs.settle()
         peak = runs.peak("photon", 2.0, CALIBRATION_LEVELS[0], False)
         level = calibrate_level(peak, lambda tp: runs.peak(f"tp{tp * 1e3:.3f}", 0, tp, True))
-        transistor_code = first_quiet_code(lambda code: runs.fires(code, level))
+        transistor_code = first_quiet_code(lambda code: runs.fires(code, level),
+                                           guess=round(1.0 / PE_PER_CODE))
         parameters["tp_level_v"] = level
 
         # DISCRIMINATOR AGAINST THE MODEL'S PULSE

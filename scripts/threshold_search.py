@@ -9,9 +9,13 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 FIRE_NS = 150.0     # avalanche time, after the one-shot has settled
 QUIET_NS = 50.0     # hit must stay low this long before the avalanche
 WINDOW_NS = 60.0    # hit must rise this soon after the avalanche
-STEP_NS = 0.1
+STEP_NS = 0.1       # longest step from LEAD_NS before the avalanche to the end
+LEAD_NS = 5.0
 CODES = 64
+CODE_BRACKET = 4
+PE_PER_CODE = 0.1
 CHARGE_TOP_PE = 1.6
+CHARGE_BRACKET_PE = 0.2
 CHARGE_RESOLUTION_PE = 0.01
 BASELINE_TOLERANCE_V = 50e-6
 VT = "v(xtester.xchannel.xfrontend.vt)"
@@ -104,9 +108,23 @@ def value_at(times, values, moment):
 
 # SEARCHES
 
-def first_quiet_code(fires, codes=CODES):
-    """Bisection with code -1 taken as firing and code `codes` as quiet: the code that a scan reports."""
+def first_quiet_code(fires, codes=CODES, guess=None, width=CODE_BRACKET):
+    """Bisection with code -1 taken as firing and code `codes` as quiet: the code that a scan reports.
+
+    With a guess the first bracket is width codes around it, shifted by its own width
+    until its low end fires and its high end is quiet.
+    """
     firing, quiet = -1, codes
+    if guess is not None:
+        firing, quiet = max(-1, guess - width // 2), min(codes, guess + width // 2)
+        if firing > -1 and not fires(firing):
+            while True:
+                firing, quiet = max(-1, firing - width), firing
+                if firing == -1 or fires(firing):
+                    break
+        else:
+            while quiet < codes and fires(quiet):
+                firing, quiet = quiet, min(codes, quiet + width)
     while quiet - firing > 1:
         middle = (firing + quiet) // 2
         if fires(middle):
@@ -116,8 +134,8 @@ def first_quiet_code(fires, codes=CODES):
     return quiet
 
 
-def highest_firing_code(fires, codes=CODES):
-    firing = first_quiet_code(fires, codes) - 1
+def highest_firing_code(fires, codes=CODES, guess=None):
+    firing = first_quiet_code(fires, codes, guess) - 1
     if firing < 0:
         raise SearchError("no code fires")
     return firing
@@ -134,15 +152,46 @@ def narrow(fires, firing, quiet, resolution):
     return firing, quiet
 
 
-def lowest_firing_charge(fires, top=CHARGE_TOP_PE, resolution=CHARGE_RESOLUTION_PE):
-    """Middle of the last bracket, with zero charge taken as quiet."""
-    if not fires(top):
-        raise SearchError(f"{top:g} p.e. does not fire")
-    firing, quiet = narrow(fires, top, 0.0, resolution)
+def lowest_firing_charge(fires, guess, width=CHARGE_BRACKET_PE, top=CHARGE_TOP_PE,
+                         resolution=CHARGE_RESOLUTION_PE):
+    """Middle of the last bracket, with zero charge taken as quiet.
+
+    The first bracket is the cell of a grid of pitch width that holds the guess, shifted
+    by one pitch at a time until its top fires and its bottom is quiet. With a pitch of
+    top over a power of two, every bracket is one that halving from zero to top passes
+    through, so the result is the same as that of the whole-range search.
+    """
+    cells = round(top / width)
+    low = min(max(0, int(guess / width)), cells - 1)
+    if fires((low + 1) * width):
+        while low > 0 and fires(low * width):
+            low -= 1
+    else:
+        while True:
+            low += 1
+            if low == cells:
+                raise SearchError(f"{top:g} p.e. does not fire")
+            if fires((low + 1) * width):
+                break
+    firing, quiet = narrow(fires, (low + 1) * width, low * width, resolution)
     return (quiet + firing) / 2
 
 
 # SIMULATION
+
+def transient_lines(step_ns, stop_ns, fine_from_ns, start_ns=0.0):
+    """A tran whose step is at most step_ns from fine_from_ns to the end.
+
+    Before that, nostepsizelimit lets a step grow to a fiftieth of the run while the
+    circuit settles. ngspice reads the limit again when the run resumes after the stop.
+    """
+    return ["set nostepsizelimit",
+            f"stop when time > {fine_from_ns:g}n",
+            f"tran {step_ns:g}n {stop_ns:g}n" + (f" {start_ns:g}n" if start_ns else ""),
+            "unset nostepsizelimit",
+            "delete all",
+            "resume"]
+
 
 class Channel:
     def __init__(self, folder, header, netlist, vdd):
@@ -205,7 +254,7 @@ class Channel:
         stop_ns = FIRE_NS + WINDOW_NS
         self.run(name, code, charge, [
             f"save v(hit) {VT} {VTH}",
-            f"tran {STEP_NS:g}n {stop_ns:g}n",
+            *transient_lines(STEP_NS, stop_ns, FIRE_NS - LEAD_NS),
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {name}.txt v(hit) {VT} {VTH}",
@@ -242,10 +291,12 @@ def main(argv=None):
         channel = Channel(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                           os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
         if args.search == "code":
-            code = highest_firing_code(lambda code: channel.fires(code, 1.0))
+            code = highest_firing_code(lambda code: channel.fires(code, 1.0),
+                                       guess=round(1.0 / PE_PER_CODE))
             print(f"code_1pe = {code}")
         else:
-            charge = lowest_firing_charge(lambda charge: channel.fires(args.code, charge))
+            charge = lowest_firing_charge(lambda charge: channel.fires(args.code, charge),
+                                          guess=args.code * PE_PER_CODE)
             print(f"threshold_pe = {charge:.4f}")
     except (SearchError, KeyError, ValueError) as error:
         print(f"threshold search failed: {error}", file=sys.stderr)

@@ -114,39 +114,97 @@ def test_one_pe_is_200_fc():
 
 # SEARCHES
 
+def whole_range_charge(threshold):
+    """The charge that halving from zero to the top finds, as the first search did."""
+    fires = lambda charge: charge >= threshold  # noqa: E731
+    firing, quiet = threshold_search.narrow(fires, 1.6, 0.0, 0.01)
+    return (firing + quiet) / 2
+
+
+@pytest.mark.parametrize("guess", [None, 0, 10, 63])
 @pytest.mark.parametrize("edge", range(0, 64))
-def test_code_search_finds_every_edge(edge):
+def test_code_search_finds_every_edge(edge, guess):
     asked = []
 
     def fires(code):
         asked.append(code)
         return code <= edge
 
-    assert threshold_search.highest_firing_code(fires) == edge
-    assert len(asked) <= 7
+    assert threshold_search.highest_firing_code(fires, guess=guess) == edge
+    assert len(asked) <= (7 if guess is None else 20)
+
+
+@pytest.mark.parametrize("edge", [8, 9, 10, 11])
+def test_code_search_near_its_guess_takes_four_runs(edge):
+    asked = []
+
+    def fires(code):
+        asked.append(code)
+        return code <= edge
+
+    assert threshold_search.highest_firing_code(fires, guess=10) == edge
+    assert len(asked) <= 4
 
 
 def test_code_search_fails_when_nothing_fires():
     with pytest.raises(SearchError):
         threshold_search.highest_firing_code(lambda code: False)
+    with pytest.raises(SearchError):
+        threshold_search.highest_firing_code(lambda code: False, guess=10)
 
 
-@pytest.mark.parametrize("threshold", [0.05, 0.25, 0.5, 0.5219, 1.0, 1.55])
-def test_charge_search_finds_the_threshold(threshold):
+@pytest.mark.parametrize("guess", [0.0, 0.5, 1.0, 1.6, 2.0])
+@pytest.mark.parametrize("threshold", [0.003, 0.05, 0.25, 0.4, 0.41, 0.5, 0.5219, 0.6, 0.63, 1.0, 1.55, 1.597])
+def test_charge_search_finds_the_threshold(threshold, guess):
     asked = []
 
     def fires(charge):
         asked.append(charge)
         return charge >= threshold
 
-    found = threshold_search.lowest_firing_charge(fires)
+    found = threshold_search.lowest_firing_charge(fires, guess)
     assert abs(found - threshold) <= 0.005
-    assert len(asked) <= 9
+    assert found == pytest.approx(whole_range_charge(threshold), abs=1e-9)
+    assert len(asked) <= 13
+
+
+@pytest.mark.parametrize("threshold", [0.401, 0.45, 0.5219, 0.599])
+def test_charge_search_inside_its_first_bracket_takes_seven_runs(threshold):
+    asked = []
+
+    def fires(charge):
+        asked.append(charge)
+        return charge >= threshold
+
+    threshold_search.lowest_firing_charge(fires, 0.5)
+    assert len(asked) == 7
 
 
 def test_charge_search_fails_when_the_top_is_quiet():
-    with pytest.raises(SearchError):
-        threshold_search.lowest_firing_charge(lambda charge: charge >= 1.7)
+    for guess in (0.5, 1.6):
+        with pytest.raises(SearchError):
+            threshold_search.lowest_firing_charge(lambda charge: charge >= 1.7, guess)
+
+
+def test_transient_lines_limit_the_step_from_the_stop():
+    lines = threshold_search.transient_lines(0.05, 250, 195, start_ns=150)
+    assert lines == ["set nostepsizelimit", "stop when time > 195n", "tran 0.05n 250n 150n",
+                     "unset nostepsizelimit", "delete all", "resume"]
+    assert threshold_search.transient_lines(0.1, 210, 145)[2] == "tran 0.1n 210n"
+
+
+def test_step_transient_keeps_the_pulse_step(tmp_path, monkeypatch):
+    channel = threshold_search.Channel(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    channel.nodesets = "settle.nodeset"
+    analysis = []
+    monkeypatch.setattr(channel, "run", lambda name, code, charge, lines: analysis.extend(lines))
+    monkeypatch.setattr(threshold_search, "read_waveform", lambda path, stop_ns: None)
+    channel.simulate(5, 0.5)
+    stop = float(re.search(r"^stop when time > ([\d.]+)n$", "\n".join(analysis), re.M).group(1))
+    assert stop < threshold_search.FIRE_NS
+    assert analysis.index("set nostepsizelimit") < analysis.index(next(line for line in analysis if line.startswith("tran ")))
+    assert analysis.index("unset nostepsizelimit") < analysis.index("resume")
+    assert re.search(r"^tran 0\.1n ", "\n".join(analysis), re.M)
 
 
 # SIMULATOR OUTPUT
