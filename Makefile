@@ -72,20 +72,29 @@ plots: build core-png
 	$(PYTHON) scripts/plots.py $(PLOT_OUT)/spec --out doc/img --scurve $(PLOT_OUT)/scurve.txt
 
 # CROSSED CORNERS
-# Each block's shortest bench at the corners that corners/crossed.toml adds to the
-# locked four. Not part of CI, and the record keeps failures too.
+# Every channel bench and each block's shortest bench at the corners that
+# corners/crossed.toml adds to the locked four. Not part of CI. Each bench is a
+# signoff sim of its own, so the record holds every bench's figures and failures,
+# and the target fails at the end if any did. A bench joins the record by its name
+# in one of the two lists.
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_bcs,ff_cold_wcs
-CROSSED_BENCHES := zin stability injcal thdac_block disc_block bias_block
+CROSSED_CHANNEL_BENCHES := jitter zin pulse_train startup stability stability_disc
+CROSSED_BLOCK_BENCHES := injcal thdac_block disc_block bias_block
+CROSSED_BENCHES := $(CROSSED_CHANNEL_BENCHES) $(CROSSED_BLOCK_BENCHES)
 CROSSED_OUT ?= build/signoff/crossed
+CROSSED_RECORD ?= doc/records/crossed.txt
 CROSSED_CORES ?= 3
 
 .PHONY: crossed
 
-crossed:
-	@mkdir -p doc/records
-	@{ echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
-	  signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT); } > doc/records/crossed.txt 2>&1; status=$$?; cat doc/records/crossed.txt; exit $$status
+crossed: build
+	@mkdir -p $(dir $(CROSSED_RECORD))
+	@( echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) BENCH --corner $(CROSSED_CORNERS) --samples 0, for each of $(CROSSED_BENCHES)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
+	  status=0; \
+	  for bench in $(CROSSED_BENCHES); do \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT)/$$bench || { echo "$$bench: signoff sim exited with $$?"; status=1; }; \
+	  done; exit $$status ) > $(CROSSED_RECORD) 2>&1; status=$$?; cat $(CROSSED_RECORD); exit $$status
 
 # LAYOUT
 # The drawn core. Magic writes the GDS from the Tcl script, EXTBlock goes over the rppd
