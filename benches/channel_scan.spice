@@ -29,16 +29,22 @@ xpad in vdd 0 inpad
 * TESTER TEST CHARGE LEVEL
 xtp tp tplevel level={VTP_1PE}
 
-* CLOCK AND TESTER CONTROLS
-vclock clock_a 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+* TESTER CONTROLS
 vreset reset_a 0 pwl(0 0 105n 0 105.2n {vdd})
 vtest test_a 0 pwl(0 0 8.505u 0 8.5052u {vdd})
 
-abridge_in [clock_a reset_a test_a] [clk rst_n test_en] to_logic
+abridge_in [reset_a test_a] [rst_n test_en] to_logic
 abridge_hit [hit] [hit_logic] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 * clock pin of the capture flop and its route
 chit_load hit 0 5f
+
+* CLOCK
+* 50 MHz from a gate that feeds itself back, held high while rst_n is low. An analog
+* clock source would set four breakpoints a period, and the analog steps would shrink
+* after each of them although no analog node sees the clock.
+aclock [rst_n clk] clk clock_gate
+.model clock_gate d_nand(rise_delay=10n fall_delay=10n)
 
 * STATIC SETTINGS
 atie_high one tie_high
@@ -80,12 +86,33 @@ abridge_out [c5 c4 c3 c2 c1 c0 done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0]
 + t_rise=200p t_fall=200p)
 
 .control
-save in hit inject c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
+save in inject c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
 + n4_a n3_a n2_a n1_a n0_a
+let end_time = 40u - 1n
+
+* SCAN
 * The run starts from the unpowered channel (uic) and the scan waits 8 us for the bias to
 * settle. At ff_cold the mixed-signal operating point fell back to a transient one on every
 * analog-digital pass and never converged.
-tran 500p 39u uic
+* Each injection, from the rise of inject to 200 ns after its fall, keeps the 500 ps step.
+* Between injections nostepsizelimit lets the step grow to a fiftieth of the run, and the
+* limit is read again at each resume.
+set nostepsizelimit
+stop when v(inject) > 0.3
+tran 500p 40u uic
+while time[length(time) - 1] lt end_time
+  let fine_until = time[length(time) - 1] + 500n
+  unset nostepsizelimit
+  delete all
+  stop when time > $&fine_until
+  resume
+  if time[length(time) - 1] lt end_time
+    set nostepsizelimit
+    delete all
+    stop when v(inject) > 0.3
+    resume
+  end
+end
 
 meas tran in_min_start min v(in) from=0 to=8.5u
 let in_min_start_mv = 1e3 * in_min_start
@@ -98,9 +125,12 @@ let count_value = 16*n4_a + 8*n3_a + 4*n2_a + 2*n1_a + n0_a
 meas tran end_code5 when code_value=7.5 rise=1 td=9u
 meas tran end_code10 when code_value=12.5 rise=1 td=9u
 meas tran end_scan when done_a=0.5 rise=1
-let sample_code5 = end_code5 + 5n
-let sample_code10 = end_code10 + 5n
-let sample_scan = end_scan + 5n
+* Between injections one step can span a readback bridge's 200 ps edge, which puts the
+* crossing up to a step (at most 800 ns) early. Each readback is sampled 1 us after its
+* crossing, inside the next code's 2 us settling time or after the scan, where it is flat.
+let sample_code5 = end_code5 + 1u
+let sample_code10 = end_code10 + 1u
+let sample_scan = end_scan + 1u
 meas tran count_code5 find count_value at=$&sample_code5
 meas tran count_code10 find count_value at=$&sample_code10
 meas tran count_code15 find count_value at=$&sample_scan

@@ -222,6 +222,37 @@ Stability deck: channels coupled through shared tester pins
    their own the two agreed to the printed digit. Each AC run now excites one probe, and every
    channel has pins of its own.
 
+CI over 30 minutes
+   The clean-clone CI run took 2404 s on 8 cores, and 3756 s on a busy machine. The channel's
+   runs took about 20,000 CPU-s, most of it in the offset row's 30 charge searches (7,400), the
+   channel scan (4,400), the stability deck (2,600, of which 1,254 s at ss_cold on the
+   transient fallback) and the model scan (2,000). Each search step ran 210 ns at 0.1 ns steps,
+   most of it waiting for the one-shot to settle, and the charge search halved a bracket of 0
+   to 1.6 p.e. The scan ran 39 us at 0.5 ns steps, and its analog clock cut the step at each of
+   four breakpoints a period although no analog node sees the clock.
+
+   We cut the time without changing a row, a sample or a resolution:
+
+   * Each search transient lets its step grow to a fiftieth of the run until 5 ns before the
+     pulse and keeps its own step (0.1 ns, or 0.05 ns for the model's peaks and the
+     discriminator's pulse test) from there to the end. A charge step holds about 780 points in
+     place of 2,170.
+   * The charge search starts from the 0.2 p.e. bracket that holds the code's level (0.5 p.e.
+     at code 5) and moves it by its own width until it brackets. Each such bracket is one that
+     halving from 0 to 1.6 p.e. passes through, so the answer lies on the same grid, in 7 steps
+     in place of 9. The code searches start from codes 8 and 12, in 4 steps in place of 6 or 7.
+   * The scan deck's clock is a gate that feeds itself back, and the step may grow between
+     injections while it stays at 500 ps from the rise of inject to 200 ns after its fall.
+   * The stability decks solve one channel at a time (above).
+
+   At tt on the extracted core a charge search took 64 CPU-s in place of 193, the code search
+   56 in place of 138, the model scan 181 in place of 418 and the channel scan 338 in place of
+   1,112. The code, the scan's decisions and the model's code error are unchanged, and the
+   model's peak error moved from 1.12 to 1.22 %. Of three mismatch samples of the offset row,
+   two gave the same threshold and one moved by one grid step (0.5719 to 0.5656 p.e.). That
+   sample's 50 % point lies within the simulator's own scatter: its step at 0.5688 p.e. stays
+   quiet with a 0.05 ns step and fires with 0.02 ns.
+
 Highest firing code at the edge of its band
    ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave
    9 with a DAC unit of 1.60 um, 10 with 1.52 and 1.45 um, and 11 with 1.38 um, so the unit is
@@ -295,3 +326,9 @@ Each of these gave a wrong figure or none before it was mended.
   conveyor bench reads the integrated noise from the current plot.
 * A numpy float written into a plusarg reads as ``np.float64(...)``, which Icarus took as no
   number, and the model's pulse came out NaN. model_scan.py writes plain floats.
+* After its steps grew between injections, the scan deck read the end of code 10 up to 0.7 us
+  early, because one step spanned a readback bridge's 200 ps edge and the crossing was
+  interpolated across it. Each readback is now sampled 1 us after its crossing, inside the
+  next code's 2 us settling time.
+* ngspice's ``resume`` after a finished transient starts the run again from zero, so the scan
+  deck's step loop checks the time before each resume.
