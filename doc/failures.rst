@@ -209,7 +209,8 @@ Stability deck on ngspice's transient fallback
    SiPM load (none, 35 pF, 320 pF) by alterparam and reset, and the stability_disc deck steps
    the code of one open channel from 3 to 9 beside the closed one. Each case gets an operating
    point of its own, and both decks converge directly at the four locked and the nine crossed
-   corners. The stability deck takes about 30 CPU-s a corner and stability_disc about 80.
+   corners. At tt the stability deck takes 28 CPU-s and stability_disc 45, against 190 for the
+   eleven-channel deck, and the two took 861 CPU-s together over all thirteen corners.
 
 Stability deck: channels coupled through shared tester pins
    The eleven-channel deck excited every probe in the same AC run, and its channels shared the
@@ -247,11 +248,17 @@ CI over 30 minutes
 
    At tt on the extracted core a charge search took 64 CPU-s in place of 193, the code search
    56 in place of 138, the model scan 181 in place of 418 and the channel scan 338 in place of
-   1,112. The code, the scan's decisions and the model's code error are unchanged, and the
-   model's peak error moved from 1.12 to 1.22 %. Of three mismatch samples of the offset row,
-   two gave the same threshold and one moved by one grid step (0.5719 to 0.5656 p.e.). That
-   sample's 50 % point lies within the simulator's own scatter: its step at 0.5688 p.e. stays
-   quiet with a 0.05 ns step and fires with 0.02 ns.
+   1,112 (312 in place of 1,001 at ss_cold). The code, the scan's decisions and the model's
+   code error are unchanged, and the model's peak error moved from 1.12 to 1.22 %. Of three
+   mismatch samples of the offset row, two gave the same threshold and one moved by one grid
+   step (0.5719 to 0.5656 p.e.). That sample's 50 % point lies within the simulator's own
+   scatter, since its step at 0.5688 p.e. stays quiet with a 0.05 ns step and fires with
+   0.02 ns.
+
+   The pulse train is unchanged. Of its 35,081 solver points at tt, 17,546 fall in the 2 us
+   quiet window and 15,085 in the eight pulse windows, about 4.4 for each 0.5 ns noise sample,
+   because each new sample is a breakpoint after which ngspice cuts the step to a tenth. Only
+   7 % fall between the windows, where a longer step could save time.
 
 Highest firing code at the edge of its band
    ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave
