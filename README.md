@@ -69,8 +69,8 @@ AC run, and reaches its operating point directly at the four locked and the nine
 corners. The old deck excited every probe at once on shared tester pins, which moved the clamp
 loop's readings by up to 10 degrees (doc/failures.rst). With the split decks on the extracted
 core, stability_rcg reads 59.2 degrees at tt and 56.1 at ff_cold, stability_servo 77.0 and
-75.2, and stability_disc 56.3 and 52.4 (signoff sim at each corner). The three planted faults of the channel
-configuration were caught in the same run: the DAC fed from the wrong bias line in the channel
+75.2, and stability_disc 56.3 and 52.4 (signoff sim at each corner). The three planted faults
+of the channel configuration were caught in the same run: the DAC fed from the wrong bias line in the channel
 (scan_agreement), a DAC bit source with half its weight (dac_steps), and a scan that counts a
 code with exactly half its injections firing as low (logic_bench). The flow's violation count leaves out
 KLayout's 15 density and coverage items, which are judged on the whole chip after its fill.
@@ -98,11 +98,11 @@ DAC, the bias tree, the discriminator (one hit from a slow crossing and from a h
 every corner) and the regulation loop (at least 57 degrees) hold there. At ff 1.08 V and 1.32 V
 and fs 1.08 V, all at 70 C, the servo rails and the 1 p.e. peak at `vt` shrinks, because the
 input clamp leaks into `in`, and the stability bench at ff 1.32 V 0 C with wcs passives did not
-finish in 30 minutes. The servo is listed in signoff/pending. The split stability decks have since
-reached their operating points directly at all nine crossed corners (signoff sim on
-corners/crossed.toml, extracted core): the regulation loop holds at least 56.7 degrees wherever
-the servo has loop gain, and the clamp loop at least 49.9 degrees (fs, 1.32 V, 0 C). Of five clamp sizings tried on the
-schematic, a 4 um clamp reference with a 640 um clamp mends the leak on the extracted core, but
+finish in 30 minutes. The servo is listed in signoff/pending. The split stability decks have
+since reached their operating points directly at all nine crossed corners (signoff sim on
+corners/crossed.toml, extracted core). The regulation loop holds at least 56.7 degrees wherever
+the servo has loop gain, and the clamp loop at least 49.9 degrees (fs, 1.32 V, 0 C). Of five
+clamp sizings tried on the schematic, a 4 um clamp reference with a 640 um clamp mends the leak on the extracted core, but
 with it the stability deck falls back to a transient operating point (22 minutes at tt), so the
 committed core keeps its old sizes for now (doc/failures.rst).
 
