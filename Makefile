@@ -1,7 +1,7 @@
 CONFIG := signoff/lewrgc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
-TT_BENCHES := zin stability jitter power pulse_train threshold channel_scan startup injcal
+TT_BENCHES := zin stability stability_disc jitter power pulse_train threshold channel_scan startup injcal
 CORES ?= $(shell nproc)
 SIM_OUT ?= build/signoff/sim
 
@@ -23,11 +23,16 @@ sim: build
 
 # Every configuration in signoff/ runs whole. A failing one does not stop the others, and
 # the target fails if any did. Sign-off's table calls the channel rows schematic while any block
-# is, so the jitter and zin decks are checked here for the extracted core.
+# is, so the jitter and zin decks are checked here for the extracted core. Sign-off only notes
+# an operating point that fell back to a transient one, so the stability logs are checked here.
 test: build unit
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	for cells in build/signoff/lewrgc/spec/jitter/*/cells.spice build/signoff/lewrgc/spec/zin/*/cells.spice; do \
 	  grep -q "core, extracted by Magic" $$cells || { echo "$$cells: no extracted core"; status=1; }; \
+	done; \
+	for log in build/signoff/lewrgc/spec/stability/*/run.log build/signoff/lewrgc/spec/stability_disc/*/run.log; do \
+	  test -f $$log || { echo "$$log: missing"; status=1; continue; }; \
+	  ! grep -q "Transient op" $$log || { echo "$$log: transient operating point"; status=1; }; \
 	done; exit $$status
 
 clean: cosim-clean
@@ -69,20 +74,29 @@ plots: build core-png
 	$(PYTHON) scripts/plots.py $(PLOT_OUT)/spec --out doc/img --scurve $(PLOT_OUT)/scurve.txt
 
 # CROSSED CORNERS
-# Each block's shortest bench at the corners that corners/crossed.toml adds to the
-# locked four. Not part of CI, and the record keeps failures too.
+# Every channel bench and each block's shortest bench at the corners that
+# corners/crossed.toml adds to the locked four. Not part of CI. Each bench is a
+# signoff sim of its own, so the record holds every bench's figures and failures,
+# and the target fails at the end if any did. A bench joins the record by its name
+# in one of the two lists.
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_bcs,ff_cold_wcs
-CROSSED_BENCHES := zin stability injcal thdac_block disc_block bias_block
+CROSSED_CHANNEL_BENCHES := jitter zin pulse_train startup stability stability_disc
+CROSSED_BLOCK_BENCHES := injcal thdac_block disc_block bias_block
+CROSSED_BENCHES := $(CROSSED_CHANNEL_BENCHES) $(CROSSED_BLOCK_BENCHES)
 CROSSED_OUT ?= build/signoff/crossed
+CROSSED_RECORD ?= doc/records/crossed.txt
 CROSSED_CORES ?= 3
 
 .PHONY: crossed
 
-crossed:
-	@mkdir -p doc/records
-	@{ echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
-	  signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT); } > doc/records/crossed.txt 2>&1; status=$$?; cat doc/records/crossed.txt; exit $$status
+crossed: build
+	@mkdir -p $(dir $(CROSSED_RECORD))
+	@( echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) BENCH --corner $(CROSSED_CORNERS) --samples 0, for each of $(CROSSED_BENCHES)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
+	  status=0; \
+	  for bench in $(CROSSED_BENCHES); do \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT)/$$bench || { echo "$$bench: signoff sim exited with $$?"; status=1; }; \
+	  done; exit $$status ) > $(CROSSED_RECORD) 2>&1; status=$$?; cat $(CROSSED_RECORD); exit $$status
 
 # LAYOUT
 # The drawn core. Magic writes the GDS from the Tcl script, EXTBlock goes over the rppd

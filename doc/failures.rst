@@ -192,13 +192,73 @@ Stability deck on ngspice's transient fallback
    With the discriminator's clamp opened in seven more channels, the stability deck's operating
    point failed in gmin and source stepping at every corner, and the transient fallback took
    about 10 CPU-minutes a corner. A gmin of 1e-11 brought tt and ff_cold back to a direct
-   solution, but ss_cold and ss_hot still fall back. At ss_cold each discriminator channel
-   alone converges in about 5 s, and the four conveyor channels together in 17 s, so the trouble
-   comes from solving many one-shots at once. On the ss_cold deck of the clean-clone CI run we
-   also tried the operating point alone with gminsteps=100, with srcsteps=100, and with both and
-   itl1=500. Each still failed gmin and source stepping and fell back to the transient. This is
-   open. Splitting the discriminator channels into a deck of their own, whose operating point
-   converges, is the next step.
+   solution, but ss_cold and ss_hot still fell back, taking 1,254 s at ss_cold in the
+   clean-clone CI run. On that deck we also tried the operating point alone with
+   gminsteps=100, with srcsteps=100, and with both and itl1=500, and each still fell back.
+
+   Splitting the discriminator channels into a deck of their own was not enough. That deck,
+   with the closed channel it needs so that sign-off finds the disc cell, fell back at ss_hot,
+   and the conveyor deck's four channels fell back at fs, 1.08 V, 70 C. The trouble is the
+   number of channels in one circuit, not any one of them. At ss_hot each discriminator
+   channel converged beside the closed channel in 5 to 6 s, and the seven open channels alone
+   in 25 s, but the seven with the closed one fell back after 124 s of stepping. At fs, 1.08 V,
+   70 C each conveyor channel converged in 5 s and two in 10 s, while three took 46 s or fell
+   back. Nodesets on each one-shot's logic nodes at their idle levels did not help.
+
+   Each deck now solves one case at a time. The stability deck holds one channel and steps its
+   SiPM load (none, 35 pF, 320 pF) by alterparam and reset, and the stability_disc deck steps
+   the code of one open channel from 3 to 9 beside the closed one. Each case gets an operating
+   point of its own, and both decks converge directly at the four locked and the nine crossed
+   corners. At tt the stability deck takes 28 CPU-s and stability_disc 45, against 190 for the
+   eleven-channel deck, and the two took 861 CPU-s together over all thirteen corners.
+
+Stability deck: channels coupled through shared tester pins
+   The eleven-channel deck excited every probe in the same AC run, and its channels shared the
+   tp level (50 Ohm) and the inject line (100 Ohm). Each loop then read some of the others'
+   injection. At tt the clamp loop at code 6 read 66.3 degrees with all seven clamp probes
+   excited, and 56.3 with its own probe alone in the same circuit. The clamp margins over codes
+   3 to 9 read 54.4 to 66.3 degrees where they are 56.3 to 58.0, and the regulation loop
+   without a SiPM read 58.96 where it is 59.22. With four conveyor channels on shared pins the
+   all-probe run still differed from one probe at a time by 0.2 degrees, and with pins of
+   their own the two agreed to the printed digit. Each AC run now excites one probe, and every
+   channel has pins of its own.
+
+CI over 30 minutes
+   The clean-clone CI run took 2404 s on 8 cores, and 3756 s on a busy machine. The channel's
+   runs took about 20,000 CPU-s, most of it in the offset row's 30 charge searches (7,400), the
+   channel scan (4,400), the stability deck (2,600, of which 1,254 s at ss_cold on the
+   transient fallback) and the model scan (2,000). Each search step ran 210 ns at 0.1 ns steps,
+   most of it waiting for the one-shot to settle, and the charge search halved a bracket of 0
+   to 1.6 p.e. The scan ran 39 us at 0.5 ns steps, and its analog clock cut the step at each of
+   four breakpoints a period although no analog node sees the clock.
+
+   We cut the time without changing a row, a sample or a resolution:
+
+   * Each search transient lets its step grow to a fiftieth of the run until 5 ns before the
+     pulse and keeps its own step (0.1 ns, or 0.05 ns for the model's peaks and the
+     discriminator's pulse test) from there to the end. A charge step holds about 780 points in
+     place of 2,170.
+   * The charge search starts from the 0.2 p.e. bracket that holds the code's level (0.5 p.e.
+     at code 5) and moves it by its own width until it brackets. Each such bracket is one that
+     halving from 0 to 1.6 p.e. passes through, so the answer lies on the same grid, in 7 steps
+     in place of 9. The code searches start from codes 8 and 12, in 4 steps in place of 6 or 7.
+   * The scan deck's clock is a gate that feeds itself back, and the step may grow between
+     injections while it stays at 500 ps from the rise of inject to 200 ns after its fall.
+   * The stability decks solve one channel at a time (above).
+
+   At tt on the extracted core a charge search took 64 CPU-s in place of 193, the code search
+   56 in place of 138, the model scan 181 in place of 418 and the channel scan 338 in place of
+   1,112 (312 in place of 1,001 at ss_cold). The code, the scan's decisions and the model's
+   code error are unchanged, and the model's peak error moved from 1.12 to 1.22 %. Of three
+   mismatch samples of the offset row, two gave the same threshold and one moved by one grid
+   step (0.5719 to 0.5656 p.e.). That sample's 50 % point lies within the simulator's own
+   scatter, since its step at 0.5688 p.e. stays quiet with a 0.05 ns step and fires with
+   0.02 ns.
+
+   The pulse train is unchanged. Of its 35,081 solver points at tt, 17,546 fall in the 2 us
+   quiet window and 15,085 in the eight pulse windows, about 4.4 for each 0.5 ns noise sample,
+   because each new sample is a breakpoint after which ngspice cuts the step to a tenth. Only
+   7 % fall between the windows, where a longer step could save time.
 
 Highest firing code at the edge of its band
    ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave
@@ -340,3 +400,9 @@ Each of these gave a wrong figure or none before it was mended.
   conveyor bench reads the integrated noise from the current plot.
 * A numpy float written into a plusarg reads as ``np.float64(...)``, which Icarus took as no
   number, and the model's pulse came out NaN. model_scan.py writes plain floats.
+* After its steps grew between injections, the scan deck read the end of code 10 up to 0.7 us
+  early, because one step spanned a readback bridge's 200 ps edge and the crossing was
+  interpolated across it. Each readback is now sampled 1 us after its crossing, inside the
+  next code's 2 us settling time.
+* ngspice's ``resume`` after a finished transient starts the run again from zero, so the scan
+  deck's step loop checks the time before each resume.
