@@ -6,6 +6,8 @@ lewrgc regulation loop and output servo, phase margins
 * One channel takes each SiPM load in turn, with an operating point of its own. With three
 * or four channels in one circuit the operating point failed gmin and source stepping at
 * fs, 1.08 V, 70 C, while one channel converges in seconds.
+* The servo's margin is taken with each load too, since the SiPM's impedance at the
+* conveyor's input sets the output resistance that damps it.
 * Both loops are opened by Tian probes and each AC run excites one probe, so the response
 * of one loop never adds to the other's. The regulation loop is opened at sense (vprobe in
 * series from in to sense, iprobe into in), and the servo between its output and the trim
@@ -48,6 +50,16 @@ alter iprobe acmag=1
 ac dec 40 100 3g
 wrdata loop_none_i.txt i(vprobe)
 
+* SERVO, NO SIPM
+alter iprobe acmag=0
+alter vservo acmag=1
+ac dec 40 100 3g
+wrdata loop_servo_none_v.txt v(vfb_servo) v(vfb_core)
+alter vservo acmag=0
+alter iservo acmag=1
+ac dec 40 100 3g
+wrdata loop_servo_none_i.txt i(vservo)
+
 * REGULATION LOOP, 35 PF SIPM
 alterparam csipm = 35p
 reset
@@ -79,5 +91,15 @@ alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 100 3g
 wrdata loop_320p_i.txt i(vprobe)
+
+* SERVO, 320 PF SIPM
+alter iprobe acmag=0
+alter vservo acmag=1
+ac dec 40 100 3g
+wrdata loop_servo_320p_v.txt v(vfb_servo) v(vfb_core)
+alter vservo acmag=0
+alter iservo acmag=1
+ac dec 40 100 3g
+wrdata loop_servo_320p_i.txt i(vservo)
 .endc
 .end
