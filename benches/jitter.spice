@@ -21,7 +21,16 @@ setplot noise2
 let noise_total_uv = 1e6 * onoise_total
 set noise_uv = "$&noise_total_uv"
 save v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth) v(hit)
+
+* PULSE
+* Steps may grow while the channel sits at rest, and keep to 10 ps from 5 ns before the
+* avalanche. ngspice reads the step limit again when the run resumes after the stop.
+set nostepsizelimit
+stop when time > 95n
 tran 10p 250n
+unset nostepsizelimit
+delete all
+resume
 
 * SLEW AT THRESHOLD
 * At 35 pF the threshold is vth at code 5. At 320 pF it is the code nearest half of that
