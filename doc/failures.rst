@@ -278,18 +278,63 @@ Input clamp: the reference loop's poles
    the dominant pole: the step settles without overshoot at tt,
    ss_cold, ff_cold and ff, 1.32 V, 70 C, also with 30 fF added on ``rep``.
 
-Input clamp at fast hot crossed corners (open)
+Input clamp at fast hot crossed corners
    The replica-referred gate sits a fixed density under the reference, so the clamp turns on a
-   fixed step under V(in), and V(in) is lowest at fast hot corners. There a 511 keV pulse now
-   takes ``in`` below -300 mV on the extracted core: -327 mV at ff, 1.08 V, 70 C, -318 mV at
+   fixed step under V(in), and V(in) is lowest at fast hot corners. There a 511 keV pulse took
+   ``in`` below -300 mV on the extracted core: -327 mV at ff, 1.08 V, 70 C, -318 mV at
    ff, 1.32 V, 70 C and -312 mV at fs, 1.08 V, 70 C (``signoff sim corners/crossed.toml
    input_clamp``), against -252 mV at ss_hot, the worst of the four locked corners that the
    row covers. The old clamp held those corners near -220 mV on the schematic, but only by
-   leaking 25 to 55 uA. ``clamp_gate`` falls about 0.1 V during the pulse there. On the
-   schematic at ff, 1.08 V, 70 C a 48 um cap_cmim in place of the 36 um one gave -297 mV, an
-   extra 200 um2 PMOS capacitor to vdd -287 mV, and a 720 um clamp with a 310 um diode
-   -310 mV. The 36 um cap_cmim is as tall as Cc's, and the free end of the PMOS row holds about
-   a third of that PMOS capacitor, so this stays open.
+   leaking 25 to 55 uA. ``clamp_gate`` fell 97 mV during the pulse at ff, 1.08 V, 70 C. On the
+   schematic there a 48 um cap_cmim in place of the 36 um one gave -297 mV, an extra 200 um2
+   PMOS capacitor to vdd -287 mV, and a 720 um clamp with a 310 um diode -310 mV.
+
+   The area under the clamp's MIM held nothing, so the gate capacitance now sits there: eight
+   NMOS units of 32 um by 4 um with their gates on ``clamp_gate`` and the rest on vss, joined
+   by Metal1 to the input clamp's ring. An AC run of the units alone gave 8.3 pF at
+   ff, 1.08 V, 70 C, where the gate rests just under the threshold, and 11 pF at ss_cold. At
+   the same area, units of L = 1 and 2 um gave less there. On the schematic at
+   ff, 1.08 V, 70 C the gate now falls 24 mV and ``in`` reaches -267 mV. 288 um2 more under C12
+   gained only 3 mV and was left out. On the extracted core (``signoff sim
+   corners/crossed.toml input_clamp`` at all thirteen corners) ``in`` falls to -268.1 mV at
+   ff, 1.08 V, 70 C, -259.5 mV at ff, 1.32 V, 70 C and -254.2 mV at fs, 1.08 V, 70 C, and to
+   -196.1 mV at ss_hot. The resting leak stays at 0.76 to 1.95 uA. signoff/hot.toml holds the
+   three fast hot corners as the row input_clamp_hot. The outline did not change.
+
+Input clamp: a follower on the gate
+   Before the capacitance we tried a stiffer drive: an NMOS follower from vdd onto
+   ``clamp_gate``, biased at 3.1 uA, with its gate lifted by a matched diode on the drop's
+   output. On the schematic at ff, 1.08 V, 70 C the gate still fell 88 mV and ``in`` reached
+   -287 mV with a 10 um follower (-291 mV with 4 um). In weak inversion the follower needs
+   about 80 mV more gate voltage for each decade of current, so at 3.1 uA it cannot source the
+   0.1 mA or so that the clamp's gate-source capacitance draws while ``in`` falls. Its drain
+   on vdd also saw more DIBL than its diode, and the resting leak rose to 3.9 uA. It was
+   dropped.
+
+Input clamp: PMOS gate capacitor
+   The first capacitor under the MIM was a PMOS with its gate on ``clamp_gate`` and the rest on
+   vdd, 14 fingers of 30 um by 2 um, inverted at every corner (about 10 pF). It gave -268.1 mV
+   at ff, 1.08 V, 70 C on the extracted core. But its gate tunnelling current, 0.2 uA at
+   ff, 1.32 V, 70 C, joins the diode's feed and leaves the follower that much less of the
+   shared sink, which raised the resting leak there from 1.81 to 2.15 uA on the schematic. A
+   0.8 um follower brought it back to 1.78 uA. The NMOS units on vss give about as much at
+   the fast hot corners, leak nothing that counts at 0.15 to 0.5 V, and keep the gate off vdd,
+   so the follower is 1 um again.
+
+Operating point NaN with a multi-finger gate capacitor
+   With the gate capacitor as one device of many fingers (the PMOS above with ng = 14, and an
+   NMOS with ng = 8), the eleven-channel stability deck at ss_cold, which reaches its operating
+   point only through ngspice's transient fallback, ended with every node NaN and "timestep
+   too small" on the schematic. A copy of the deck with only the four regulation and servo
+   channels and a forced transient operating point failed the same way, while it finished in
+   45 s with the old core. In that copy an 8 pF linear capacitor, one 256 um NMOS of a single
+   finger, a 16 um2 NMOS and eight separate 32 um units all finished. The kit's model hands ng
+   to PSP as its finger count. We did not find out why such a device with drain, source and
+   bulk on one node fails, and it may also be what broke the operating point at ff_cold when
+   the first clamp had a MOS capacitor on its gate. The schematic lists the eight units one by
+   one, as the extraction does. On the extracted core the eleven-channel deck at ss_cold falls
+   back and finishes as before, and the four regulation and servo channels alone converge
+   directly.
 
 Layout: shift bus across the out riser
    The first drawing of the clamp network ran ``shift`` on Metal4 along the NMOS row, across

@@ -18,6 +18,8 @@ set clamp_shift_size {w 1 l 0.3 nf 1}
 set clamp_diode_size {w 10 l 0.3 nf 24}
 set clamp_feed_size {w 1.25 l 1 nf 2}
 set clamp_ref_cap_size {w 4 l 4 nf 1}
+# clamp gate NMOS, eight units under the clamp capacitor
+set clamp_gate_cap_size {w 32 l 4 nf 8}
 set stack_size {w 2 l 1 nf 5}
 # Each 4 um mirror unit is two 2 um fingers with one drain between two sources, so that a
 # unit of either kind can sit anywhere in the row.
@@ -607,6 +609,44 @@ top_exit $clamp_drop $cap_floor $top_y
 via via4 $clamp_drop $top_y
 vwire metal4 $clamp_drop $n_gate $top_y
 stack 2 4 $clamp_drop $n_gate
+
+# CLAMP GATE NMOS
+# Under the clamp capacitor, with one gate finger over the capacitor's riser, which climbs on
+# Metal4 to a Metal2 bar over the gate heads. Sources and drains go down to the ring, and
+# Metal1 straps join the ring to that of the input clamp below.
+set gate_cap_w [dict get $clamp_gate_cap_size w]
+set gate_cap_p [expr {[dict get $clamp_gate_cap_size l] + 0.38}]
+set gate_cap_nf [dict get $clamp_gate_cap_size nf]
+set gate_cap_x [expr {$clamp_drop + $gate_cap_p / 2.0}]
+set gate_cap_y [expr {$cap_floor + 1.0 + $gate_cap_w / 2.0 + 1.055}]
+set g_gate_cap [mos clamp_gate_cap nmos $gate_cap_x $gate_cap_y $clamp_gate_cap_size]
+set gate_cap_top [dict get $g_gate_cap top]
+set gate_cap_ring [dict get $g_gate_cap ring_bottom]
+if {abs([finger_x $g_gate_cap [expr {$gate_cap_nf / 2 - 1}]] - $clamp_drop) > 0.01} {
+    error "no finger of the clamp gate NMOS over the riser at $clamp_drop"
+}
+for {set k 0} {$k <= $gate_cap_nf} {incr k} {
+    set x [contact_x $g_gate_cap $k]
+    rect metal1 [expr {$x - 0.15}] [expr {$gate_cap_ring + 0.05}] [expr {$x + 0.15}] [expr {[dict get $g_gate_cap bottom] + 0.1}]
+}
+set head [expr {[dict get $clamp_gate_cap_size l] / 2.0 - 0.02}]
+rect metal1 [expr {[finger_x $g_gate_cap 0] - $head}] [expr {$gate_cap_top + 0.14}] \
+    [expr {[finger_x $g_gate_cap [expr {$gate_cap_nf - 1}]] + $head}] [expr {$gate_cap_top + 0.30}]
+for {set i 0} {$i < $gate_cap_nf} {incr i} {
+    set x [finger_x $g_gate_cap $i]
+    rect metal1 [expr {$x - 0.13}] [expr {$gate_cap_top + 0.14}] [expr {$x + 0.13}] [expr {$gate_cap_top + 0.50}]
+    rect via1 [expr {$x - 0.1}] [expr {$gate_cap_top + 0.25}] [expr {$x + 0.1}] [expr {$gate_cap_top + 0.45}]
+}
+set gate_bar [expr {$gate_cap_top + 0.35}]
+hwire metal2 $gate_bar [expr {[finger_x $g_gate_cap 0] - 0.13}] \
+    [expr {[finger_x $g_gate_cap [expr {$gate_cap_nf - 1}]] + 0.13}] 0.3
+vwire metal4 $clamp_drop $top_y $gate_bar
+stack 2 4 $clamp_drop $gate_bar
+set inclamp_ring [expr {[dict get $g_inclamp ring_top] - 0.08}]
+foreach k [list 1 [expr {$gate_cap_nf - 1}]] {
+    set x [contact_x $g_gate_cap $k]
+    rect metal1 [expr {$x - 0.3}] $inclamp_ring [expr {$x + 0.3}] [expr {$gate_cap_ring + 0.08}]
+}
 
 # C12: g1 on top along Metal5 to the M1 gate riser. Its bottom plate, joined to that of the
 # clamp capacitor, takes vss from the ring of sink A.

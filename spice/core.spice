@@ -21,8 +21,9 @@ xsink in nb1 vss vss sg13_lv_nmos w=30u l=1u ng=15
 * through a reference device of the clamp's own L at the clamp's VDS, less a drop of
 * n VT ln(k), so that at rest the clamp carries a fixed fraction of the reference current
 * (about 1 uA) at every corner, whatever V(in), the threshold and DIBL do.
-* 560 um at L = 0.3 um holds in at -0.25 V at ss_hot with the gate capacitor below; L as
-* the reference's, long enough that DIBL differs little between them
+* 560 um at L = 0.3 um holds in at -0.27 V at ff, 1.08 V, 70 C and -0.2 V at ss_hot with
+* the gate capacitance below. L as the reference's, long enough that DIBL differs little
+* between them.
 xinclamp vdd clamp_gate in vss sg13_lv_nmos w=560u l=0.3u ng=56
 * Replica of V(in): one 5 um finger of M2 at M2's 0.625 uA/um, fed 3.1 uA through the reference
 xclamp_rep rep rep vss vss sg13_lv_nmos w=5u l=0.5u
@@ -47,10 +48,25 @@ xclamp_shift vdd clamp_ref shift vss sg13_lv_nmos w=1u l=0.3u
 xclamp_diode clamp_gate clamp_gate shift vss sg13_lv_nmos w=240u l=0.3u ng=24
 * 6.25 uA, two fingers of the replica, for the follower and the diode
 xclamp_sink shift rep vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-* About 2 pF, with the diode's own gate, holds the clamp's gate while in falls and the clamp's
-* gate-source capacitance pulls it down. With the old 0.6 pF a 640 um clamp let in reach
-* -0.27 V at ss_hot.
+* GATE CAPACITANCE
+* While in falls the clamp's gate-source capacitance pulls its gate down, and only these
+* capacitors hold it, since the feed recharges the node at 3.1 uA. With the MIM alone the
+* gate fell 97 mV and in reached -327 mV at ff, 1.08 V, 70 C.
+* About 2 pF
 xclamp_cap clamp_gate vss cap_cmim w=36u l=36u
+* Eight NMOS gates on vss under the MIM: 8.3 pF at ff, 1.08 V, 70 C, where the gate rests
+* just under the threshold, and 11 pF at ss_cold. 32 um units fill the MIM's height, and
+* L = 4 um gives more capacitance per area there than L = 1 or 2 um. Separate units, as drawn,
+* because one multi-finger device with its terminals shorted turned ngspice's transient
+* operating point to NaN.
+xclamp_gate_cap1 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
+xclamp_gate_cap2 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
+xclamp_gate_cap3 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
+xclamp_gate_cap4 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
+xclamp_gate_cap5 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
+xclamp_gate_cap6 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
+xclamp_gate_cap7 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
+xclamp_gate_cap8 vss clamp_gate vss vss sg13_lv_nmos w=32u l=4u
 
 * OUTPUT LOAD
 * main source carries 110 uA, the trim device the rest
