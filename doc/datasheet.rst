@@ -325,7 +325,7 @@ highest with ``out`` held (Ohm)           15.3    13.3      18.9      13.4
 
 With ``out`` held for AC the curve is flat, so both paths run through ``out``. The servo keeps
 74 degrees or more of margin with each SiPM load (``stability_servo``), and in the ``make
-servo_kick`` record a 1 uA step into ``in`` moves ``vfb`` by 3.5 mV with a single turning point
+servo_kick`` record a 1 uA step into ``in`` moves ``vfb`` by 3.2 to 3.3 mV with a single turning point
 1 % over its final value, with the SiPM removed and with the 35 pF SiPM, at tt and ff_cold.
 
 .. image:: img/loop.png
