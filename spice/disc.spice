@@ -33,9 +33,27 @@ xclamp_limit clamp_supply pb4 vdd vdd sg13_lv_pmos w=4u l=1u ng=1   $ caps the f
 xclamp_comp second vss cap_cmim w=6.4u l=6.4u                        $ about 60 fF
 
 * HYSTERESIS
-* Switched by the regenerated trip_b, so the pair snaps once the Schmitt trigger flips
-xhyst_source hyst_supply pb4 vdd vdd sg13_lv_pmos w=0.55u l=1u ng=1 $ 1.1 uA, about 7.5 mV over the pair gm
-xhyst_switch first trip_b hyst_supply vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* Switched in with trip, so the pair snaps once the Schmitt trigger flips, but only while the
+* one-shot is armed (ready) or firing (hit). Once hit falls the current stops and the release
+* level returns to within 2.6 mV of the trip point, so a resting vt at code 2 lies below
+* it and the dead timer, which runs only while trip is low, can rearm.
+* The current is steered to vss rather than switched off, so the source's drain stays near
+* 0.4 V and does not kick pb4 at every edge.
+xhyst_source hyst_supply pb4 vdd vdd sg13_lv_pmos w=0.55u l=1u ng=1 $ 1.1 uA, 7 to 13 mV over the pair gm
+xhyst_switch first hyst_gate hyst_supply vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     $ small, little charge into first at each edge
+xhyst_dump vss hyst_gate_b hyst_supply vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ matches xhyst_switch
+
+* HYSTERESIS GATE
+* hyst_gate is low for trip and (hit or ready). A gate drives one switch, since two switches
+* in series left a node floating between them.
+xhyst_gate_trip_p hyst_gate trip vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1             $ twice the NMOS width, as in the trip inverter
+xhyst_gate_hit_p hyst_gate hit hyst_pull_up vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     $ as xhyst_gate_trip_p
+xhyst_gate_ready_p hyst_pull_up ready vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   $ as xhyst_gate_trip_p
+xhyst_gate_trip_n hyst_gate trip hyst_pull_down vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum, drives the switch and the inverter
+xhyst_gate_hit_n hyst_pull_down hit vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1       $ as xhyst_gate_trip_n
+xhyst_gate_ready_n hyst_pull_down ready vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   $ as xhyst_gate_trip_n
+xhyst_inv_n hyst_gate_b hyst_gate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1          $ minimum, drives the dump gate alone
+xhyst_inv_p hyst_gate_b hyst_gate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1          $ twice the NMOS width
 
 * TRIP DETECTOR
 * A current-source load makes the threshold one NMOS VGS, which tracks the idle level of
