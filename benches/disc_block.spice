@@ -14,6 +14,12 @@ let lo = 0
 let hi = 0
 let step = 0
 let spacing = 0
+let trip_up_mv = 0
+let shallow = 1
+let deep = 30
+let bracketed = 1
+let depth = 0
+let level = 0
 
 * SLOW RAMP
 * 62 mV at rest, then up to 97 mV and back at 10 mV/us against 87 mV
@@ -35,6 +41,52 @@ echo "disc_trip_up_mv = $&trip_up"
 echo "disc_trip_down_mv = $&trip_down"
 echo "disc_hyst_mv = $&hyst"
 echo "disc_ramp_hits = $&ramp_hits"
+let trip_up_mv = trip_up
+
+* RELEASE LEVEL WHILE HIT IS HIGH
+* 20 mV over threshold for 3 ns fires the one-shot, then vt drops to a level under vth and
+* stays there. trip falls before hit does only if that level lies under the busy state's
+* release level. The first two runs check both ends of 1 to 30 mV under vth, and the level
+* is then bisected to 0.25 mV.
+while step < 9
+  let depth = (shallow + deep) / 2
+  if step eq 0
+    let depth = shallow
+  end
+  if step eq 1
+    let depth = deep
+  end
+  let level = 0.087 - depth * 1e-3
+  alter @vsignal[pwl] = [ 0 62m 200n 62m 201.5n 107m 204.5n 107m 206n $&level 300n $&level ]
+  tran 0.05n 300n 150n 0.2n
+  meas tran busy_end when v(hit)=$&half fall=1
+  let before_end = busy_end - 1n
+  meas tran trip_before_end find v(xdut.xopen.trip) at=$&before_end
+  let released = trip_before_end lt half
+  if step eq 0
+    if released
+      let bracketed = 0
+    end
+  end
+  if step eq 1
+    if released eq 0
+      let bracketed = 0
+    end
+  end
+  if step > 1
+    if released
+      let deep = depth
+    else
+      let shallow = depth
+    end
+  end
+  let step = step + 1
+end
+if bracketed
+  let busy_hyst = trip_up_mv + (shallow + deep) / 2
+  echo "disc_busy_hyst_mv = $&busy_hyst"
+end
+let step = 0
 
 * DELAY AGAINST OVERDRIVE
 * From 62 mV to 87 mV plus the overdrive in 1.5 ns, held for 30 ns
@@ -96,7 +148,7 @@ while step < 8
   tran 0.05n 400n 150n 0.2n
   let high = v(hit) gt half
   let n = length(high)
-  let hits = mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1)
+  let hits = floor(mean((high[1,n-1] - high[0,n-2]) gt 0.5) * (n - 1) + 0.5)
   if step eq 0
     let second_30 = hits - 1
     echo "disc_second_hit_30ns = $&second_30"

@@ -6,7 +6,15 @@
 .save v(vt) v(vth) v(hit) v(vdd_block) v(xdut.xopen.trip) v(xdut.xopen.ready)
 
 .control
+* Vectors made before the first analysis stay visible in every later plot
 let half = 0
+let offset_mv = 0
+let shallow = 1
+let deep = 30
+let step = 0
+let bracketed = 1
+let depth = 0
+let level = 0
 
 * OFFSET AND HYSTERESIS
 * 62 mV at rest, then up to 97 mV and back at 10 mV/us against 87 mV
@@ -19,6 +27,50 @@ let offset_mv = 1e3 * up
 let hysteresis_mv = 1e3 * (up - down)
 echo "disc_offset_mv = $&offset_mv"
 echo "disc_hysteresis_mv = $&hysteresis_mv"
+
+* RELEASE LEVEL WHILE HIT IS HIGH
+* 20 mV over threshold for 3 ns fires the one-shot, then vt drops to a level under vth and
+* stays there. trip falls before hit does only if that level lies under the busy state's
+* release level. The first two runs check both ends of 1 to 30 mV under vth, and the level
+* is then bisected to 0.25 mV.
+while step < 9
+  let depth = (shallow + deep) / 2
+  if step eq 0
+    let depth = shallow
+  end
+  if step eq 1
+    let depth = deep
+  end
+  let level = 0.087 - depth * 1e-3
+  alter @vsignal[pwl] = [ 0 62m 200n 62m 201.5n 107m 204.5n 107m 206n $&level 300n $&level ]
+  tran 0.05n 300n 150n 0.2n
+  meas tran busy_end when v(hit)=$&half fall=1
+  let before_end = busy_end - 1n
+  meas tran trip_before_end find v(xdut.xopen.trip) at=$&before_end
+  let released = trip_before_end lt half
+  if step eq 0
+    if released
+      let bracketed = 0
+    end
+  end
+  if step eq 1
+    if released eq 0
+      let bracketed = 0
+    end
+  end
+  if step > 1
+    if released
+      let deep = depth
+    else
+      let shallow = depth
+    end
+  end
+  let step = step + 1
+end
+if bracketed
+  let busy_hysteresis_mv = offset_mv + (shallow + deep) / 2
+  echo "disc_busy_hysteresis_mv = $&busy_hysteresis_mv"
+end
 
 * DELAY AGAINST OVERDRIVE
 * From 62 mV to 87 mV plus the overdrive in 1.5 ns, held for 30 ns

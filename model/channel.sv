@@ -57,16 +57,19 @@ module channel_model #(
   // model_disc bench: trip on a slow ramp, hysteresis, delay against step overdrive, width and
   // dead time. A short pulse needs more than the ramp's trip, so model_scan.py also drives the
   // discriminator alone with this model's injected pulse and finds the overdrive that fires.
-  real disc_offset = -0.5169e-3;     // disc_offset_mv
-  real disc_hysteresis = 7.3642e-3;  // disc_hysteresis_mv
-  real disc_delay_2mv = 4.6875e-9;   // disc_delay_2mv_ns
-  real disc_delay_5mv = 4.3633e-9;
-  real disc_delay_10mv = 4.0127e-9;
-  real disc_delay_20mv = 3.6331e-9;
-  real disc_delay_40mv = 3.2394e-9;
+  // The hysteresis current stops when hit falls, so the release level lies under the trip by
+  // disc_busy_hysteresis until then and by disc_hysteresis (the slow ramp's) after.
+  real disc_offset = -0.6292e-3;     // disc_offset_mv
+  real disc_hysteresis = 0.7964e-3;  // disc_hysteresis_mv
+  real disc_busy_hysteresis = 7.5075e-3;  // disc_busy_hysteresis_mv
+  real disc_delay_2mv = 4.6836e-9;   // disc_delay_2mv_ns
+  real disc_delay_5mv = 4.3627e-9;
+  real disc_delay_10mv = 4.0152e-9;
+  real disc_delay_20mv = 3.6342e-9;
+  real disc_delay_40mv = 3.2416e-9;
   real disc_width = 31.296e-9;       // disc_width_ns
-  real disc_dead = 55.493e-9;        // disc_dead_ns
-  real disc_pulse_overdrive = 5.673e-3;  // disc_pulse_overdrive_mv
+  real disc_dead = 55.517e-9;        // disc_dead_ns
+  real disc_pulse_overdrive = 5.785e-3;  // disc_pulse_overdrive_mv
 
   // NOISE
   // model_conveyor bench: .noise at vt with the SiPM, 10 kHz to 10 GHz
@@ -117,6 +120,7 @@ module channel_model #(
     read_parameter("dac_lsb", dac_lsb);
     read_parameter("disc_offset", disc_offset);
     read_parameter("disc_hysteresis", disc_hysteresis);
+    read_parameter("disc_busy_hysteresis", disc_busy_hysteresis);
     read_parameter("disc_delay_2mv", disc_delay_2mv);
     read_parameter("disc_delay_5mv", disc_delay_5mv);
     read_parameter("disc_delay_10mv", disc_delay_10mv);
@@ -247,7 +251,7 @@ module channel_model #(
   // INJECTION
   // Noise is one gaussian draw for each pulse: its spectrum lies well above the pulse's.
   always @(posedge inject) begin : injection
-    real threshold, trip, noise, level, peak, crossing, overdrive, rearm;
+    real threshold, trip, noise, level, peak, crossing, overdrive, fired, hysteresis, trip_fall;
     realtime start;
     start = $realtime;
     injected_charge = injector_c * tp_level_v + injector_q0;
@@ -263,20 +267,27 @@ module channel_model #(
       if (crossing < 0 && level > trip) crossing = sample * SUBSTEPS * STEP;
     end
 
-    // The channel rearms after its dead time, once vt is back under the trip by the hysteresis.
-    rearm = SAMPLES * SUBSTEPS * STEP;
-    for (int sample = SAMPLES - 1; sample >= 0; sample--)
-      if (vt_rest + noise + injected_charge * pulse_injected[sample] > trip - disc_hysteresis)
-        break;
-      else
-        rearm = sample * SUBSTEPS * STEP;
-
     overdrive = peak - trip;
     if (crossing >= 0 && overdrive >= disc_pulse_overdrive && start + crossing * 1e9 >= ready_at) begin
-      #((crossing + disc_delay(overdrive)) * 1e9);
+      fired = crossing + disc_delay(overdrive);
+
+      // trip falls once vt stays under the release level, and the dead timer runs from
+      // whichever of hit and trip falls last. A level still over it at the end of the stored
+      // response counts as released there.
+      trip_fall = SAMPLES * SUBSTEPS * STEP;
+      for (int sample = SAMPLES - 1; sample >= 0; sample--) begin
+        hysteresis = (sample * SUBSTEPS * STEP < fired + disc_width) ? disc_busy_hysteresis
+                                                                     : disc_hysteresis;
+        if (vt_rest + noise + injected_charge * pulse_injected[sample] > trip - hysteresis)
+          break;
+        trip_fall = sample * SUBSTEPS * STEP;
+      end
+
+      #(fired * 1e9);
       hit = 1'b1;
       ready_at = $realtime + disc_dead * 1e9;
-      if (start + rearm * 1e9 > ready_at) ready_at = start + rearm * 1e9;
+      if (start + (trip_fall + disc_dead - disc_width) * 1e9 > ready_at)
+        ready_at = start + (trip_fall + disc_dead - disc_width) * 1e9;
       #(disc_width * 1e9);
       hit = 1'b0;
     end
