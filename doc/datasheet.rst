@@ -287,6 +287,49 @@ The tp level's sensitivity is 2.13 % of the 1 p.e. peak per mV at tt (injcal ben
 ``signoff sim signoff/lewrgc.toml injcal --corner tt``, extracted core), so a tester should hold
 ``tp`` to about 0.5 mV for 1 % of charge.
 
+Discriminator hysteresis and release
+------------------------------------
+
+The discriminator's hysteresis current flows while ``trip`` is high and the one-shot is armed
+or firing. While ``hit`` is high the release level lies the busy hysteresis under the trip
+point, so noise on the 13.9 ns tail cannot retrigger. Once ``hit`` falls only the rest
+hysteresis left by the idle clamp and the Schmitt trigger remains, and a resting ``vt`` at
+code 2 lies under the release level, so the channel rearms at every code from 2 up.
+
+The busy hysteresis comes from the disc_block bench (the discriminator alone on its fixture),
+and the rest of the table from the disc_release bench, which lifts ``vt`` of the whole channel
+through the code-2 level and back with a slow current ramp. The release margin is two DAC steps
+less the rest hysteresis. The release gap is the measured distance from the resting ``vt`` up to
+the release level at code 2, which also holds the comparator's early trip. Each figure is from
+``signoff sim`` of that bench at that corner, with signoff/lewrgc.toml at the locked corners and
+signoff/hot.toml at the hot ones, on the extracted core with schematic blocks. ff_hot is ff at
+1.32 V, sf_hot sf at 1.08 V and fs_hot fs at 1.32 V, all at 70 C.
+
+==========================  ======  ========  ========  ========  ======  ======  ======
+Figure (mV)                 tt      ss_cold   ss_hot    ff_cold   ff_hot  sf_hot  fs_hot
+==========================  ======  ========  ========  ========  ======  ======  ======
+busy hysteresis             7.51    6.83      8.61      7.33      9.95    12.81   7.65
+rest hysteresis             1.03    1.02      1.71      0.80      2.06    2.54    1.53
+trip point under ``vth``    0.82    0.43      1.70      0.48      2.16    4.27    1.37
+DAC step, code 2 to 3       3.80    4.03      4.20      3.40      3.54    4.18    3.57
+release margin              6.56    7.03      6.68      6.00      5.02    5.83    5.61
+release gap                 5.81    6.66      5.03      5.60      2.94    1.61    4.32
+==========================  ======  ========  ========  ========  ======  ======  ======
+
+The two_pulse bench (two 1 p.e. pulses 1 us apart) gave two hits at code 2 and two at code 3 at
+all seven corners. In disc_block at sf_hot the pair's ``vt`` side has only 70 to 80 mV from
+source to drain, so its gm is about half that at tt. The same currents then give the widest hysteresis and the earliest trip,
+and the release gap is smallest there.
+
+With 30 mismatch samples at code 3 (``signoff run signoff/hot.toml``), every sample at sf_hot
+gave two hits. At ff_hot 6 of 30 gave none, because the 1 p.e. pulse there clears the code-3
+level by at most 3.8 mV in those samples, under the overdrive of about 5.8 mV that a pulse needs
+to fire (model_scan at tt). The input
+clamp's leak at fast hot corners shrinks the pulse (see the pending list), and no sample stayed
+tripped. At code 2, which no mismatch row holds, one sf_hot sample rested tripped and one fired
+a third time as ``vt`` recovered from a pulse, because the spread of the trip point between
+samples is as large as the release gap there.
+
 Curves
 ------
 

@@ -167,6 +167,19 @@ simulation that shows it before it was fixed.
      - The model_scan bench drives the discriminator alone with the model's own injected pulse
        and finds the overdrive that fires, which the model applies to every pulse.
      - ``scan_agreement`` (at most 1 code at every corner).
+   * - At low codes the discriminator stays tripped after one hit. At sf, 1.08 V, 70 C two
+       1 p.e. pulses 1 us apart give one hit at code 3 and none at code 2, because the release
+       level lies the whole hysteresis (13.1 mV there) under ``vth`` and the resting ``vt``
+       stays inside the band, so the dead timer never rearms. The production scan cannot show
+       it, since the injector's release pulls ``vt`` down after every injection.
+     - high
+     - The hysteresis current flows only while ``trip`` is high and the one-shot is armed or
+       firing, so once ``hit`` falls the release level is back within 0.6 to 2.6 mV of the trip
+       point. The current is steered rather than switched, so pb4 sees no kick.
+     - ``two_pulse_code2`` and ``two_pulse_code3`` at the locked corners;
+       ``two_pulse_code2_hot``, ``two_pulse_code3_hot`` and ``two_pulse_code3_mismatch`` (30
+       samples each at ff 1.32 V and sf 1.08 V, 70 C, where the release margin is least) in
+       signoff/hot.toml.
    * - The hit capture flop is clocked by ``hit``, asynchronous to the bench clock; a clock group
        would leave the crossing untimed.
      - medium

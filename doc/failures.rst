@@ -154,6 +154,35 @@ Discriminator loop opened inside ``frontend``
    their listed names. ``frontend`` is unchanged, and ``frontend_open`` brings the clamp break
    out for the stability bench alone.
 
+Discriminator: dead after one hit at low codes
+   At sf, 1.08 V, 70 C two 1 p.e. pulses 1 us apart gave one hit at code 3 and none at code 2,
+   with ``trip`` held high and ``vt`` back at rest (``two_pulse`` on the extracted core). The
+   hysteresis current flowed for as long as ``trip`` was high, so the release level lay the
+   whole hysteresis under ``vth``, 13.1 mV there on ``disc_block`` against a DAC step of 3.4 to
+   4.2 mV. A resting ``vt`` at code 3 or below sat inside that band, ``trip`` never fell, and the
+   dead timer, which runs only while ``trip`` is low, never rearmed. The hysteresis is nearly
+   twice the tt figure there because the pair's ``vt`` side has only 70 to 80 mV across it at
+   sf, 70 C and its gm is about half. The current now flows only while ``trip`` is high and the
+   one-shot is armed or firing (``ready`` or ``hit``). Once ``hit`` falls the release level is
+   back within 0.6 to 2.6 mV of the trip point, and codes 2 and 3 fire twice at the locked and
+   hot corners.
+
+Discriminator: a small hysteresis at rest ate the release margin
+   A second source of about 0.3 uA (W = 0.15 um, L of 1, 2 and 5 um), switched by ``trip``
+   alone, kept some hysteresis after ``hit``. It gave 2.7 to 5.1 mV at sf, 1.08 V, 70 C on
+   ``disc_block``, and left 1.2 mV between the resting ``vt`` and the release level at code 2
+   at ff, 1.32 V, 70 C, where the idle clamp already trips the comparator 2 mV early. Without
+   it the clamp and the Schmitt trigger leave 0.6 to 2.6 mV, and the slow crossing and the
+   held level of ``disc_hot`` still fire once, so the second source was dropped.
+
+Discriminator: transient stalled at the hysteresis switches
+   With the switches in series (``trip_b`` with ``late``, and then with ``ready_b`` beside
+   ``late``) a node floated between them, and the two-pulse bench stopped with "timestep too
+   small" at tt and ff_cold. The source's drain also swung by 0.9 V at every edge and kicked
+   pb4. A gate now drives one switch, and the current is steered to vss when it is off. The
+   bench still stopped at ss_hot, and in one run of seven with the old discriminator, which the
+   step control of the Benches list below mends.
+
 Layout: devices stacked at the origin
    Every device first came out on top of the others, because the kit's draw procedures paint at
    the origin of the edit cell whatever the box says. Each device is now drawn in a cell of its
@@ -271,5 +300,11 @@ Each of these gave a wrong figure or none before it was mended.
   ``.nodeset`` in every step.
 * After three analyses the current plot of ngspice is ``noise3``, not ``noise2``, so the model's
   conveyor bench reads the integrated noise from the current plot.
+* The two-pulse bench stopped with "timestep too small" at a regenerative edge of the
+  one-shot, reported at a bias filter resistor or the pad's ESD diode, in about one run in
+  ten, on the old discriminator as well. A node tolerance of 10 uV, a current tolerance of
+  100 pA or more iterations a step each cured some stalled runs and stalled others. With the
+  truncation-error factor ``trtol`` at 1 (7 by default) all six stalled runs that we kept
+  finished, for 8 % more time, so the two-pulse and release benches set it.
 * A numpy float written into a plusarg reads as ``np.float64(...)``, which Icarus took as no
   number, and the model's pulse came out NaN. model_scan.py writes plain floats.
