@@ -29,7 +29,8 @@ CONVEYOR_FIGURES = ["vt_rest_mv", "in_rest_mv", "noise_uv"]
 INJECTOR_FIGURES = ["injector_c_pf", "injector_q0_fc", "injector_tau_ns", "injector_delay_ns"]
 DAC_FIGURES = ["dac_zero_mv", "dac_lsb_mv"]
 DISC_DELAYS = [2, 5, 10, 20, 40]
-DISC_FIGURES = (["disc_offset_mv", "disc_hysteresis_mv", "disc_width_ns", "disc_dead_ns"]
+DISC_FIGURES = (["disc_offset_mv", "disc_hysteresis_mv", "disc_busy_hysteresis_mv", "disc_width_ns",
+                 "disc_dead_ns"]
                 + [f"disc_delay_{overdrive}mv_ns" for overdrive in DISC_DELAYS])
 
 
@@ -142,6 +143,7 @@ def model_parameters(conveyor, injector, dac, disc):
         "dac_lsb": dac["dac_lsb_mv"] * 1e-3,
         "disc_offset": disc["disc_offset_mv"] * 1e-3,
         "disc_hysteresis": disc["disc_hysteresis_mv"] * 1e-3,
+        "disc_busy_hysteresis": disc["disc_busy_hysteresis_mv"] * 1e-3,
         "disc_width": disc["disc_width_ns"] * 1e-9,
         "disc_dead": disc["disc_dead_ns"] * 1e-9,
     }
@@ -282,7 +284,7 @@ class Runs:
             f"alter @vsignal[pwl] = [ 0 {vt_rest!r} 200n {vt_rest!r} {points} ]",
             *transient_lines(0.05, 250, 200 - LEAD_NS, start_ns=150),
             "meas tran top max v(hit) from=190n",
-            "let fired = top > 0.5 * v(vdd_block)[0]",
+            "let fired = top gt 0.5 * v(vdd_block)[0]",
             "echo \"fired = $&fired\"",
             ".endc",
         ])

@@ -111,8 +111,8 @@ def test_parameters_units():
     injector = {"injector_c_pf": 1.0, "injector_q0_fc": 0.5, "injector_tau_ns": 0.7,
                 "injector_delay_ns": 0.7}
     dac = {"dac_zero_mv": 53.0, "dac_lsb_mv": 3.8}
-    disc = {"disc_offset_mv": -0.5, "disc_hysteresis_mv": 7.0, "disc_width_ns": 30.0,
-            "disc_dead_ns": 55.0, **{f"disc_delay_{od}mv_ns": 4.0 for od in model_scan.DISC_DELAYS}}
+    disc = {"disc_offset_mv": -0.5, "disc_hysteresis_mv": 0.8, "disc_busy_hysteresis_mv": 7.5,
+            "disc_width_ns": 30.0, "disc_dead_ns": 55.0, **{f"disc_delay_{od}mv_ns": 4.0 for od in model_scan.DISC_DELAYS}}
     parameters = model_scan.model_parameters(conveyor, injector, dac, disc)
     assert parameters["vt_rest"] == pytest.approx(53e-3)
     assert parameters["noise_rms"] == pytest.approx(500e-6)
@@ -120,6 +120,8 @@ def test_parameters_units():
     assert parameters["injector_q0"] == pytest.approx(0.5e-15)
     assert parameters["dac_lsb"] == pytest.approx(3.8e-3)
     assert parameters["disc_offset"] == pytest.approx(-0.5e-3)
+    assert parameters["disc_hysteresis"] == pytest.approx(0.8e-3)
+    assert parameters["disc_busy_hysteresis"] == pytest.approx(7.5e-3)
     assert parameters["disc_delay_20mv"] == pytest.approx(4e-9)
 
 
