@@ -81,8 +81,8 @@ plots: build core-png
 # in one of the two lists.
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_bcs,ff_cold_wcs
-CROSSED_CHANNEL_BENCHES := jitter zin pulse_train peak input_clamp startup stability stability_disc
-CROSSED_BLOCK_BENCHES := injcal thdac_block disc_block bias_block
+CROSSED_CHANNEL_BENCHES := jitter zin pulse_train peak input_clamp two_pulse startup stability stability_disc
+CROSSED_BLOCK_BENCHES := injcal thdac_block disc_block disc_release bias_block
 CROSSED_BENCHES := $(CROSSED_CHANNEL_BENCHES) $(CROSSED_BLOCK_BENCHES)
 CROSSED_OUT ?= build/signoff/crossed
 CROSSED_RECORD ?= doc/records/crossed.txt
