@@ -167,19 +167,6 @@ simulation that shows it before it was fixed.
      - The model_scan bench drives the discriminator alone with the model's own injected pulse
        and finds the overdrive that fires, which the model applies to every pulse.
      - ``scan_agreement`` (at most 1 code at every corner).
-   * - At low codes the discriminator stays tripped after one hit. At sf, 1.08 V, 70 C two
-       1 p.e. pulses 1 us apart give one hit at code 3 and none at code 2, because the release
-       level lies the whole hysteresis (13.1 mV there) under ``vth`` and the resting ``vt``
-       stays inside the band, so the dead timer never rearms. The production scan cannot show
-       it, since the injector's release pulls ``vt`` down after every injection.
-     - high
-     - The hysteresis current flows only while ``trip`` is high and the one-shot is armed or
-       firing, so once ``hit`` falls the release level is back within 0.6 to 2.6 mV of the trip
-       point. The current is steered rather than switched, so pb4 sees no kick.
-     - ``two_pulse_code2`` and ``two_pulse_code3`` at the locked corners;
-       ``two_pulse_code2_hot``, ``two_pulse_code3_hot`` and ``two_pulse_code3_mismatch`` (30
-       samples each at ff 1.32 V and sf 1.08 V, 70 C, where the release margin is least) in
-       signoff/hot.toml.
    * - The hit capture flop is clocked by ``hit``, asynchronous to the bench clock; a clock group
        would leave the crossing untimed.
      - medium
@@ -203,6 +190,51 @@ benches at single corners, locked and crossed.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - At low codes the discriminator stays tripped after one hit. At sf, 1.08 V, 70 C two
+       1 p.e. pulses 1 us apart give one hit at code 3 and none at code 2, because the release
+       level lies the whole hysteresis (13.1 mV there) under ``vth`` and the resting ``vt``
+       stays inside the band, so the dead timer never rearms. The production scan cannot show
+       it, since the injector's release pulls ``vt`` down after every injection.
+     - high
+     - The hysteresis current flows only while ``trip`` is high and the one-shot is armed or
+       firing, so once ``hit`` falls the release level is back within 0.6 to 2.6 mV of the trip
+       point. The current is steered rather than switched, so pb4 sees no kick.
+     - ``two_pulse_code2`` and ``two_pulse_code3`` at the locked corners;
+       ``two_pulse_code2_hot``, ``two_pulse_code3_hot`` and ``two_pulse_code3_mismatch`` (30
+       samples each at ff 1.32 V and sf 1.08 V, 70 C, where the release margin is least) in
+       signoff/hot.toml.
+   * - The input clamp leaked tens of uA into ``in`` at fast hot corners, because its gate was
+       referred to vss while V(in) is lowest there, and its 0.13 um device at 1.1 V of VDS saw
+       more threshold lowering than its reference. At ff, 1.08 V and 1.32 V, 70 C the servo
+       railed, the 1 p.e. peak at ``vt`` fell to about 15 mV and eight pulses gave no hit.
+     - high
+     - The clamp's gate is referred to a replica of V(in) through a reference of the clamp's
+       L at the clamp's VDS, less an n VT ln(k) drop, so its resting leak is 0.8 to 2 uA at
+       the locked and crossed corners. About 10 pF of NMOS gate under the clamp's MIM holds
+       the gate while ``in`` falls, since the clamp now rests nearer its threshold. The core
+       is redrawn with it.
+     - ``input_clamp`` at the locked corners; ``pulse_hits_hot``, ``peak_hot`` and
+       ``input_clamp_hot`` (signoff/hot.toml) at ff 1.08 V, ff 1.32 V and fs 1.08 V, all 70 C;
+       ``make crossed``.
+   * - The jitter bench integrated noise at ``vt`` alone, while the comparator sees ``vt``
+       less ``vth``, so the figure read 2.7 % low. The model's noise figure had the same fault.
+     - medium
+     - The jitter bench, the datasheet curves and the model's conveyor bench integrate
+       ``v(vt, vth)``, the last with the DAC at code 5 beside the conveyor.
+     - ``jitter`` at every corner (561.5 uV and 33.7 ps at tt against 546.7 uV and 32.8 ps
+       before); ``model_scan``.
+   * - The input impedance dipped to about 2 Ohm near 1 MHz at ff_cold, of unknown cause.
+     - medium
+     - Not a mode. Current into ``in`` moves ``out`` by kilo-ohms, and ``out`` reaches back to
+       ``in`` by two paths of opposite sign: through M1 itself, which raises the impedance near
+       the servo's crossover, and through the load's gate-drain capacitance onto the filtered
+       pb1 line, which moves IB2 and so V(in) by -0.3 V per V of pb1. Near 1 MHz the second
+       cancels the first. The servo's margin is 74 degrees or more with each SiPM load, and a
+       1 uA step into ``in`` settles on ``vfb`` with no second turning point. The datasheet
+       says so. No change was made, because the dip only lowers the impedance.
+     - ``stability_servo`` (worst of no SiPM, 35 pF and 320 pF); ``make zin_paths`` and
+       ``make servo_kick`` (doc/records).
+
    * - The eleven-channel stability deck reached its operating point only through ngspice's
        transient fallback at the slow corners, took the largest share of CI's time, and did not
        finish in 30 minutes at ff, 1.32 V, 0 C with wcs passives.
