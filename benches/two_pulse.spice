@@ -3,7 +3,8 @@ lewrgc two 1 p.e. pulses 1 us apart at codes 2 and 3
 .include benches/sipm.spice
 .include benches/fixture.spice
 
-.param code=2 first=1u spacing=1u
+.param code=2 first=1u spacing=1u with_code2=1
+.csparam with_code2={with_code2}
 .param second={first + spacing}
 .csparam first={first}
 .csparam stop={second + 600n}
@@ -33,13 +34,17 @@ let first_end = first + 100n
 save hit xtester.xchannel.xfrontend.vt xtester.xchannel.xfrontend.vth
 
 * CODE 2
-* Edges from 200 ns on, after any firing of the one-shot at start-up
-tran 1n $&stop 0 5n
-let high = v(hit) gt half_supply
-let points = length(high)
-let rising = (high[1,points-1] - high[0,points-2]) gt 0.5
-let late = time[1,points-1] ge 200n
-let hits_code2 = floor(mean(rising * late) * (points - 1) + 0.5)
+* Edges from 200 ns on, after any firing of the one-shot at start-up. The mismatch run
+* leaves code 2 out, because a sample that rests at its trip point there can stall the
+* solver and void the code-3 figure with it.
+if with_code2 > 0
+  tran 1n $&stop 0 5n
+  let high = v(hit) gt half_supply
+  let points = length(high)
+  let rising = (high[1,points-1] - high[0,points-2]) gt 0.5
+  let late = time[1,points-1] ge 200n
+  let hits_code2 = floor(mean(rising * late) * (points - 1) + 0.5)
+end
 
 * CODE 3
 alterparam code = 3
@@ -57,7 +62,9 @@ let difference = v(xtester.xchannel.xfrontend.vt) - v(xtester.xchannel.xfrontend
 meas tran pulse_over max difference from=$&first to=$&first_end
 let pulse_over_code3_mv = 1e3 * pulse_over
 
-echo "hits_code2 = $&hits_code2"
+if with_code2 > 0
+  echo "hits_code2 = $&hits_code2"
+end
 echo "hits_code3 = $&hits_code3"
 echo "pulse_over_code3_mv = $&pulse_over_code3_mv"
 .endc
