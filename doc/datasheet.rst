@@ -349,8 +349,8 @@ The 1 p.e. pulse from the 35 pF SiPM at ``vt``, with ``vth`` at code 5 and ``hit
 .. image:: img/zin.png
    :width: 500
 
-Input impedance against frequency, injector attached and SiPM removed. The dip between
-0.2 and 1.1 MHz is not a mode of the channel. A current into ``in`` moves ``out`` by kilo-ohms,
+Input impedance against frequency, injector attached and SiPM removed. The dip near 1 MHz
+at tt and ff_cold is not a mode of the channel. A current into ``in`` moves ``out`` by kilo-ohms,
 and ``out`` reaches back to ``in`` by two paths of opposite sign. Through M1 it raises the
 impedance near the servo's crossover, and through the load's gate-drain capacitance onto the
 filtered pb1 line it moves IB2's current, which shifts V(in) by -0.29 to -0.33 V per V of pb1
@@ -361,12 +361,14 @@ record gives, on the extracted core:
 Figure                                    tt      ss_cold   ss_hot    ff_cold
 ========================================  ======  ========  ========  ========
 lowest impedance, 0.2 to 5 MHz (Ohm)      11.6    15.2      23.0      1.8
-at (MHz)                                  0.84    0.21      0.21      1.10
+at (MHz)                                  0.84    0.2       0.2       1.10
 highest with pb1 held (Ohm)               43.4    43.8      60.5      34.3
 highest with ``out`` held (Ohm)           15.3    13.3      18.9      13.4
 ========================================  ======  ========  ========  ========
 
-With ``out`` held for AC the curve is flat, so both paths run through ``out``. The servo keeps
+At the slow corners the two paths nearly balance and the curve has no dip, so its lowest
+value lies at the band's lower edge. With ``out`` held for AC the curve is flat, so both paths
+run through ``out``. The servo keeps
 74 degrees or more of margin with each SiPM load (``stability_servo``), and in the ``make
 servo_kick`` record a 1 uA step into ``in`` moves ``vfb`` by 3.2 to 3.3 mV with a single turning point
 1 % over its final value, with the SiPM removed and with the 35 pF SiPM, at tt and ff_cold.
