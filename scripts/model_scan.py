@@ -12,7 +12,8 @@ import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from threshold_search import (PE_PER_CODE, SearchError, first_quiet_code,  # noqa: E402
-                              hit_verdict, narrow, read_operating_point, transient_lines)
+                              hit_verdict, narrow, reaches_end, read_operating_point,
+                              transient_lines)
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 START_NS = 150.0      # inject or avalanche, after the one-shot has settled
@@ -241,17 +242,19 @@ class Runs:
                 handle.write(f".nodeset v({node})={volts!r}\n")
         self.nodesets = path
 
-    def transient(self, name, code, fire, tp_level, inject, step_ns):
+    def transient(self, name, code, fire, tp_level, inject, step_ns, hit_level=None):
+        """With a hit level the run ends on the hit after the start, as a threshold search step does."""
         stop_ns = START_NS + WINDOW_NS
         self.channel(name, code, fire, tp_level, inject, [
             "save v(hit) v(xtester.xchannel.xfrontend.vt)",
-            *transient_lines(step_ns, stop_ns, START_NS - LEAD_NS),
+            *transient_lines(step_ns, stop_ns, START_NS - LEAD_NS,
+                             hit_level=hit_level, hit_after_ns=START_NS),
             "set wr_singlescale",
             f"wrdata {name}.txt v(hit) v(xtester.xchannel.xfrontend.vt)",
         ])
         times, hit, vt = read_columns(os.path.join(self.folder, f"{name}.txt"), 3)
-        if times[-1] < stop_ns * 1e-9 * (1 - 1e-6):
-            raise ScanError(f"{name}: the transient stops at {times[-1]:g} s")
+        if not reaches_end(times, hit, stop_ns, hit_level, START_NS):
+            raise ScanError(f"{name}: the transient stops at {times[-1]:g} s without a hit")
         return times, hit, vt
 
     def peak(self, name, fire, tp_level, inject):
@@ -264,7 +267,7 @@ class Runs:
 
     def fires(self, code, tp_level):
         name = f"code{code:02d}"
-        times, hit, _ = self.transient(name, code, 0, tp_level, True, 0.1)
+        times, hit, _ = self.transient(name, code, 0, tp_level, True, 0.1, hit_level=self.vdd / 2)
         verdict = hit_verdict(times, hit, self.vdd / 2, START_NS * 1e-9, WINDOW_NS * 1e-9,
                               QUIET_NS * 1e-9)
         print(f"{name}: {verdict}", file=sys.stderr)

@@ -28,7 +28,20 @@ class SearchError(Exception):
 
 # WAVEFORM
 
-def read_waveform(path, stop_ns):
+def reaches_end(times, hit, stop_ns, hit_level=None, hit_after_ns=None):
+    """True when a transient ran to stop_ns, or ended on hit above hit_level after hit_after_ns.
+
+    A run told to stop on the hit ends early only with hit high at its last point. An early
+    end with hit low, or before the stop was armed, is a crashed or cut-off run.
+    """
+    if times[-1] >= stop_ns * 1e-9 * (1 - 1e-6):
+        return True
+    if hit_level is None:
+        return False
+    return times[-1] > hit_after_ns * 1e-9 and hit[-1] > hit_level
+
+
+def read_waveform(path, stop_ns, hit_level=None, hit_after_ns=None):
     """Columns time, v(hit), vt, vth of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
     if not os.path.isfile(path):
         raise SearchError(f"{path}: missing")
@@ -45,9 +58,12 @@ def read_waveform(path, stop_ns):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise SearchError(f"{path}: line {number} is not numeric")
-    if len(rows) < 10 or rows[-1][0] < stop_ns * 1e-9 * (1 - 1e-6):
-        raise SearchError(f"{path}: the transient stops before {stop_ns:g} ns")
-    return [list(column) for column in zip(*rows)]
+    if len(rows) < 10:
+        raise SearchError(f"{path}: only {len(rows)} rows")
+    columns = [list(column) for column in zip(*rows)]
+    if not reaches_end(columns[0], columns[1], stop_ns, hit_level, hit_after_ns):
+        raise SearchError(f"{path}: the transient stops before {stop_ns:g} ns without a hit")
+    return columns
 
 
 def read_operating_point(path):
@@ -179,17 +195,23 @@ def lowest_firing_charge(fires, guess, width=CHARGE_BRACKET_PE, top=CHARGE_TOP_P
 
 # SIMULATION
 
-def transient_lines(step_ns, stop_ns, fine_from_ns, start_ns=0.0):
+def transient_lines(step_ns, stop_ns, fine_from_ns, start_ns=0.0, hit_level=None, hit_after_ns=None):
     """A tran whose step is at most step_ns from fine_from_ns to the end.
 
     Before that, nostepsizelimit lets a step grow to a fiftieth of the run while the
     circuit settles. ngspice reads the limit again when the run resumes after the stop.
+    With a hit level the run ends at the first point after hit_after_ns with hit above it.
+    The run is not resumed from that stop, and wrdata writes what was simulated.
     """
+    hit_stop = []
+    if hit_level is not None:
+        hit_stop = [f"stop when time > {hit_after_ns:g}n when v(hit) > {hit_level!r}"]
     return ["set nostepsizelimit",
             f"stop when time > {fine_from_ns:g}n",
             f"tran {step_ns:g}n {stop_ns:g}n" + (f" {start_ns:g}n" if start_ns else ""),
             "unset nostepsizelimit",
             "delete all",
+            *hit_stop,
             "resume"]
 
 
@@ -252,14 +274,19 @@ class Channel:
         self.steps += 1
         name = f"step{self.steps:02d}"
         stop_ns = FIRE_NS + WINDOW_NS
+
+        # The hit stop is armed at the avalanche, not at the fine step. A step whose hit is
+        # high in the quiet time then still holds the resting vt and a point past the avalanche.
         self.run(name, code, charge, [
             f"save v(hit) {VT} {VTH}",
-            *transient_lines(STEP_NS, stop_ns, FIRE_NS - LEAD_NS),
+            *transient_lines(STEP_NS, stop_ns, FIRE_NS - LEAD_NS,
+                             hit_level=self.level, hit_after_ns=FIRE_NS),
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {name}.txt v(hit) {VT} {VTH}",
         ])
-        return name, read_waveform(os.path.join(self.folder, f"{name}.txt"), stop_ns)
+        return name, read_waveform(os.path.join(self.folder, f"{name}.txt"), stop_ns,
+                                   hit_level=self.level, hit_after_ns=FIRE_NS)
 
     def fires(self, code, charge):
         name, (times, hit, vt, vth) = self.simulate(code, charge)
@@ -274,6 +301,7 @@ class Channel:
             raise SearchError(f"{name}: vt rests at {baseline * 1e3:.3f} mV, "
                               f"not {self.baseline * 1e3:.3f} mV as in the first step")
 
+        # A firing step ends at the hit, so its peak is the one before the hit.
         peak = max(v for t, v in zip(times, vt) if t >= fire_s)
         print(f"{name}: code {code}, {charge:.4f} p.e., {verdict}, vt {baseline * 1e3:.2f} mV "
               f"peaking {(peak - baseline) * 1e3:.2f} mV above, "

@@ -181,3 +181,51 @@ def test_fits_give_plain_floats():
     fitted = model_scan.fit_admittance(FREQUENCY, admittance(1.8e-12, 2e-3, 20, 10e-9))
     fitted.update(model_scan.fit_transimpedance(FREQUENCY, transimpedance(4e3, -0.3e-9, 80e6, 0.55)))
     assert all(type(value) is float for value in fitted.values())
+
+
+# TRANSISTOR CHANNEL STEPS
+
+def fake_channel(runs, monkeypatch, analyses, stop_ns, rise_ns, fall_ns=None):
+    """Writes a wrdata file of 1 ns points to stop_ns with hit at 1.2 V from rise_ns to fall_ns."""
+    def channel(name, code, fire, tp_level, inject, analysis):
+        analyses.append(analysis)
+        with open(os.path.join(runs.folder, f"{name}.txt"), "w") as handle:
+            for t in range(int(stop_ns) + 1):
+                hit = 1.2 if rise_ns <= t and (fall_ns is None or t < fall_ns) else 0
+                handle.write(f" {t * 1e-9:e} {hit} 0.053\n")
+        return ""
+    monkeypatch.setattr(runs, "channel", channel)
+
+
+def test_code_step_ends_on_the_hit(tmp_path, monkeypatch):
+    runs = model_scan.Runs(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    analyses = []
+    fake_channel(runs, monkeypatch, analyses, 158, 158)
+    assert runs.fires(9, 0.048)
+    assert "stop when time > 150n when v(hit) > 0.6" in analyses[0]
+    assert analyses[0].index("delete all") < analyses[0].index("resume")
+
+
+def test_code_step_runs_to_its_end_when_quiet(tmp_path, monkeypatch):
+    runs = model_scan.Runs(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    fake_channel(runs, monkeypatch, [], 190, 1000)
+    assert not runs.fires(12, 0.048)
+
+
+@pytest.mark.parametrize("stop_ns, rise_ns, fall_ns", [(170, 1000, None), (170, 155, 170), (148, 140, None)])
+def test_code_step_ending_early_without_a_hit_fails(tmp_path, monkeypatch, stop_ns, rise_ns, fall_ns):
+    # no hit, a hit over before the end, and an end before the avalanche
+    runs = model_scan.Runs(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    fake_channel(runs, monkeypatch, [], stop_ns, rise_ns, fall_ns)
+    with pytest.raises(ScanError, match="without a hit"):
+        runs.fires(9, 0.048)
+
+
+def test_peak_step_runs_past_the_hit(tmp_path, monkeypatch):
+    # the peak of vt may come after the hit, so a peak step has no hit stop
+    runs = model_scan.Runs(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    analyses = []
+    fake_channel(runs, monkeypatch, analyses, 158, 158)
+    with pytest.raises(ScanError, match="without a hit"):
+        runs.peak("photon", 2.0, 0.02, False)
+    assert not any("v(hit)" in line for line in analyses[0] if line.startswith("stop"))

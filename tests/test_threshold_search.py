@@ -12,7 +12,7 @@ from threshold_search import SearchError  # noqa: E402
 HEADER = "time v(hit) v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth)\n"
 
 # Stands in for ngspice: the channel fires when 10 x charge exceeds code + 0.5, so a
-# 1 p.e. pulse fires codes up to 9 and code 5 needs 0.55 p.e.
+# 1 p.e. pulse fires codes up to 9 and code 5 needs 0.55 p.e. It honours the hit stop.
 FAKE_NGSPICE = r'''
 import os, re, sys
 mode = os.environ.get("FAKE_MODE", "good")
@@ -31,13 +31,18 @@ fire = float(re.search(r"tfire=([\d.]+)n", deck).group(1)) * 1e-9
 steps = len([f for f in os.listdir(".") if f.endswith(".sp")])
 base = 0.053 + (1e-3 * steps if mode == "drift" else 0)
 fires = 10 * charge > code + 0.5
+hit_stop = re.search(r"^stop when time > ([\d.]+)n when v\(hit\) > (\S+)$", deck, re.M)
 with open(name, "w") as out:
     out.write("time v(hit) v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth)\n")
     for k in range(int((fire + 60e-9) / 0.5e-9) + 1):
         t = k * 0.5e-9
+        if mode == "cut" and t > fire + 3e-9:
+            break
         hit = 1.2 if fires and t >= fire + 5e-9 else 0.0
         vt = base + (0.043 * charge if fire + 1e-9 <= t <= fire + 10e-9 else 0)
         out.write(f" {t:.6e} {hit:.6e} {vt:.6e} {0.053 + 0.0043 * code:.6e}\n")
+        if hit_stop and t > float(hit_stop.group(1)) * 1e-9 and hit > float(hit_stop.group(2)):
+            break
     if mode == "garbled":
         out.write(" 8.1e-08 nan? 1\n")
 sys.exit(1 if mode == "exit" else 0)
@@ -193,18 +198,39 @@ def test_transient_lines_limit_the_step_from_the_stop():
     assert threshold_search.transient_lines(0.1, 210, 145)[2] == "tran 0.1n 210n"
 
 
+def test_transient_lines_arm_the_hit_stop_after_the_first():
+    lines = threshold_search.transient_lines(0.1, 210, 145, hit_level=0.6, hit_after_ns=150)
+    assert lines == ["set nostepsizelimit", "stop when time > 145n", "tran 0.1n 210n",
+                     "unset nostepsizelimit", "delete all",
+                     "stop when time > 150n when v(hit) > 0.6", "resume"]
+
+
 def test_step_transient_keeps_the_pulse_step(tmp_path, monkeypatch):
     channel = threshold_search.Channel(str(tmp_path), "header.spice", "cells.spice", 1.2)
     channel.nodesets = "settle.nodeset"
     analysis = []
     monkeypatch.setattr(channel, "run", lambda name, code, charge, lines: analysis.extend(lines))
-    monkeypatch.setattr(threshold_search, "read_waveform", lambda path, stop_ns: None)
+    monkeypatch.setattr(threshold_search, "read_waveform", lambda path, stop_ns, **hit_stop: None)
     channel.simulate(5, 0.5)
     stop = float(re.search(r"^stop when time > ([\d.]+)n$", "\n".join(analysis), re.M).group(1))
     assert stop < threshold_search.FIRE_NS
     assert analysis.index("set nostepsizelimit") < analysis.index(next(line for line in analysis if line.startswith("tran ")))
     assert analysis.index("unset nostepsizelimit") < analysis.index("resume")
-    assert re.search(r"^tran 0\.1n ", "\n".join(analysis), re.M)
+    assert re.search(r"^tran 0\.1n 210n$", "\n".join(analysis), re.M)
+
+
+def test_step_transient_ends_on_the_hit_after_the_avalanche(tmp_path, monkeypatch):
+    channel = threshold_search.Channel(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    channel.nodesets = "settle.nodeset"
+    analysis = []
+    monkeypatch.setattr(channel, "run", lambda name, code, charge, lines: analysis.extend(lines))
+    read = {}
+    monkeypatch.setattr(threshold_search, "read_waveform",
+                        lambda path, stop_ns, **hit_stop: read.update(hit_stop))
+    channel.simulate(5, 0.5)
+    hit_stop = "stop when time > 150n when v(hit) > 0.6"
+    assert analysis.index("delete all") < analysis.index(hit_stop) < analysis.index("resume")
+    assert read == {"hit_level": 0.6, "hit_after_ns": 150.0}
 
 
 # SIMULATOR OUTPUT
@@ -217,6 +243,13 @@ def write(path, text):
 
 def rows(stop_ns=80.0):
     return "".join(f" {k * 1e-9:e} 0 0.053 0.074\n" for k in range(int(stop_ns) + 1))
+
+
+def hit_rows(stop_ns, rise_ns, fall_ns=None):
+    """Hit high at 0.9 V from rise_ns, low again from fall_ns, with 1 ns points."""
+    def hit(t):
+        return 0.9 if rise_ns <= t and (fall_ns is None or t < fall_ns) else 0
+    return "".join(f" {t * 1e-9:e} {hit(t)} 0.053 0.074\n" for t in range(int(stop_ns) + 1))
 
 
 def test_waveform_reads_columns(tmp_path):
@@ -235,6 +268,37 @@ def test_waveform_reads_columns(tmp_path):
 def test_waveform_rejects_garbled_output(tmp_path, text):
     with pytest.raises(SearchError):
         threshold_search.read_waveform(write(tmp_path / "a.txt", text), 80)
+
+
+def test_waveform_ending_on_the_hit_fires(tmp_path):
+    path = write(tmp_path / "a.txt", HEADER + hit_rows(157, 157))
+    times, hit, vt, vth = threshold_search.read_waveform(path, 210, hit_level=0.6, hit_after_ns=150)
+    assert times[-1] == pytest.approx(157e-9) and hit[-1] == 0.9
+    assert threshold_search.rising_edges(times, hit, 0.6) == pytest.approx([(156 + 2 / 3) * 1e-9], abs=1e-15)
+    assert threshold_search.hit_verdict(times, hit, 0.6, 150e-9, 60e-9, 50e-9) == "fired"
+
+
+@pytest.mark.parametrize("rise_ns", [120, 150])
+def test_waveform_ending_on_a_hit_from_the_quiet_time_is_early(tmp_path, rise_ns):
+    # a rise at 150 ns is interpolated from 149 ns, before the avalanche
+    path = write(tmp_path / "a.txt", HEADER + hit_rows(151, rise_ns))
+    times, hit, vt, vth = threshold_search.read_waveform(path, 210, hit_level=0.6, hit_after_ns=150)
+    assert threshold_search.hit_verdict(times, hit, 0.6, 150e-9, 60e-9, 50e-9) == "early"
+
+
+@pytest.mark.parametrize("text, hit_level, hit_after_ns", [
+    (hit_rows(157, 150, fall_ns=157), 0.6, 150),
+    (hit_rows(157, 200), 0.6, 150),
+    (hit_rows(157, 157), 1.2, 150),
+    (hit_rows(149, 140), 0.6, 150),
+    (hit_rows(157, 157), None, None),
+])
+def test_waveform_ending_early_without_a_hit_fails(tmp_path, text, hit_level, hit_after_ns):
+    # a fall at the end, no hit, a level of twice 0.6 V, an end before the stop is armed,
+    # and an early end that was not asked for
+    with pytest.raises(SearchError, match="without a hit"):
+        threshold_search.read_waveform(write(tmp_path / "a.txt", HEADER + text), 210,
+                                       hit_level=hit_level, hit_after_ns=hit_after_ns)
 
 
 def test_waveform_rejects_missing_file(tmp_path):
@@ -288,7 +352,20 @@ def test_charge_search_prints_the_threshold(fake_ngspice, capsys):
     assert abs(found - 0.55) <= 0.005
 
 
-@pytest.mark.parametrize("mode", ["garbled", "exit", "transient_op", "drift"])
+def test_firing_steps_end_on_the_hit(fake_ngspice, capsys):
+    assert threshold_search.main(["charge", "--code", "5"]) == 0
+    verdicts = re.findall(r"^(step\d+): .*, (fired|quiet|early), ", capsys.readouterr().err, re.M)
+    assert {verdict for _, verdict in verdicts} == {"fired", "quiet"}
+    for name, verdict in verdicts:
+        times, hit, _, _ = threshold_search.read_waveform(
+            os.path.join(os.environ["SIGNOFF_DIR"], f"{name}.txt"), 210, hit_level=0.6, hit_after_ns=150)
+        if verdict == "fired":
+            assert times[-1] == pytest.approx(155e-9, abs=1e-9) and hit[-1] == 1.2
+        else:
+            assert times[-1] == pytest.approx(210e-9)
+
+
+@pytest.mark.parametrize("mode", ["garbled", "exit", "transient_op", "drift", "cut"])
 def test_broken_simulation_fails_without_a_figure(fake_ngspice, capsys, mode):
     fake_ngspice.setenv("FAKE_MODE", mode)
     assert threshold_search.main(["charge", "--code", "5"]) == 1
