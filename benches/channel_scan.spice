@@ -94,18 +94,41 @@ let end_time = 40u - 1n
 * The run starts from the unpowered channel (uic) and the scan waits 8 us for the bias to
 * settle. At ff_cold the mixed-signal operating point fell back to a transient one on every
 * analog-digital pass and never converged.
-* Each injection, from the rise of inject to 200 ns after its fall, keeps the 500 ps step.
-* Between injections nostepsizelimit lets the step grow to a fiftieth of the run, and the
+* Each injection keeps the 500 ps step in two windows. The first runs 100 ns from the rise
+* of inject, over the injected charge, the hit and the one-shot, which has rearmed by about
+* 65 ns at every corner. The second runs 80 ns from the fall, over the release of the plate,
+* which pulls vt down and lets it back within about 30 ns. While inject stays high and
+* between injections nostepsizelimit lets the step grow to a fiftieth of the run, and the
 * limit is read again at each resume.
 set nostepsizelimit
 stop when v(inject) > 0.3
 tran 500p 40u uic
 while time[length(time) - 1] lt end_time
-  let fine_until = time[length(time) - 1] + 500n
+  * charge, hit and one-shot
+  let fine_until = time[length(time) - 1] + 100n
   unset nostepsizelimit
   delete all
   stop when time > $&fine_until
   resume
+
+  * rest of the pulse
+  if time[length(time) - 1] lt end_time
+    set nostepsizelimit
+    delete all
+    stop when v(inject) < 0.9
+    resume
+  end
+
+  * release
+  if time[length(time) - 1] lt end_time
+    let fine_until = time[length(time) - 1] + 80n
+    unset nostepsizelimit
+    delete all
+    stop when time > $&fine_until
+    resume
+  end
+
+  * up to the next injection
   if time[length(time) - 1] lt end_time
     set nostepsizelimit
     delete all

@@ -31,7 +31,22 @@ echo "in_rest_mv = $&in_rest_mv"
 echo "clamp_gate_mv = $&clamp_gate_mv"
 
 save v(in) v(xtester.xchannel.xfrontend.out)
+
+* STEPS
+* 50 ps from 5 ns before the pulse until 100 ns after it, past the lowest in and out at
+* every corner, and growing steps through the slow recovery. ngspice reads the step limit
+* again at each resume.
+set nostepsizelimit
+stop when time > 95n
 tran 50p 400n
+unset nostepsizelimit
+delete all
+stop when time > 200n
+resume
+set nostepsizelimit
+delete all
+resume
+
 meas tran in_min min v(in) from=100n to=400n
 meas tran out_min min v(xtester.xchannel.xfrontend.out) from=100n to=400n
 let in_min_mv = 1e3 * in_min

@@ -24,11 +24,16 @@ save v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth) v(hit)
 
 * PULSE
 * Steps may grow while the channel sits at rest, and keep to 10 ps from 5 ns before the
-* avalanche. ngspice reads the step limit again when the run resumes after the stop.
+* avalanche until 50 ns after it, past the peak with either SiPM. ngspice reads the step
+* limit again at each resume.
 set nostepsizelimit
 stop when time > 95n
 tran 10p 250n
 unset nostepsizelimit
+delete all
+stop when time > 150n
+resume
+set nostepsizelimit
 delete all
 resume
 

@@ -28,6 +28,10 @@ let hysteresis_mv = 1e3 * (up - down)
 echo "disc_offset_mv = $&offset_mv"
 echo "disc_hysteresis_mv = $&hysteresis_mv"
 
+* STEPS
+* Each pulse below starts at 200 ns. Until 5 ns before it the step may grow to a fiftieth
+* of the run, and from there it keeps its limit. ngspice reads the limit again at resume.
+
 * RELEASE LEVEL WHILE HIT IS HIGH
 * 20 mV over threshold for 3 ns fires the one-shot, then vt drops to a level under vth and
 * stays there. trip falls before hit does only if that level lies under the busy state's
@@ -43,7 +47,12 @@ while step < 9
   end
   let level = 0.087 - depth * 1e-3
   alter @vsignal[pwl] = [ 0 62m 200n 62m 201.5n 107m 204.5n 107m 206n $&level 300n $&level ]
-  tran 0.05n 300n 150n 0.2n
+  set nostepsizelimit
+  stop when time > 195n
+  tran 0.2n 300n 150n
+  unset nostepsizelimit
+  delete all
+  resume
   meas tran busy_end when v(hit)=$&half fall=1
   let before_end = busy_end - 1n
   meas tran trip_before_end find v(xdut.xopen.trip) at=$&before_end
@@ -77,7 +86,12 @@ end
 foreach overdrive 2 5 10 20 40
   let top = 0.087 + $overdrive * 1e-3
   alter @vsignal[pwl] = [ 0 62m 200n 62m 201.5n $&top 231.5n $&top 233n 62m ]
-  tran 0.01n 300n 150n 0.1n
+  set nostepsizelimit
+  stop when time > 195n
+  tran 0.1n 300n 150n
+  unset nostepsizelimit
+  delete all
+  resume
   let diff = v(vt) - v(vth)
   meas tran cross when diff=0 rise=1
   meas tran fire when v(hit)=$&half rise=1
@@ -88,7 +102,12 @@ end
 * WIDTH AND DEAD TIME
 * One 5 ns pulse 20 mV over threshold. ready rises again when the channel can fire.
 alter @vsignal[pwl] = [ 0 62m 200n 62m 201.5n 107m 205n 107m 206.5n 62m ]
-tran 0.05n 400n 150n 0.2n
+set nostepsizelimit
+stop when time > 195n
+tran 0.2n 400n 150n
+unset nostepsizelimit
+delete all
+resume
 meas tran hit_rise when v(hit)=$&half rise=1
 meas tran hit_fall when v(hit)=$&half fall=1
 meas tran ready_rise when v(xdut.xopen.ready)=$&half rise=1 td=210n

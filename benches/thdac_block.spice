@@ -36,6 +36,10 @@ xpair 0 vth tail vdd_bias sg13_lv_pmos w=4u l=0.5u
 .control
 * TRANSFER
 * one operating point per code, kept in the const plot
+* Each op goes straight to gmin stepping. Newton from zero drives the bias nodes to NaN
+* at every code, and a dc sweep over the codes gains nothing, as Newton from the last
+* code fails at most bit flips.
+option noopiter
 op
 let supply_now = v(vdd)
 set supply_level = $&supply_now
@@ -98,7 +102,16 @@ wrdata thdac_transfer.txt vth
 
 * CODE STEP
 * settled once vth stays within 1 mV of its final value
+* The settling time is read at a step, and the steps after the code step follow the steps
+* before it, so the 0.5 ns step holds from the start to 600 ns. Past 600 ns vth has settled,
+* and nostepsizelimit, read again at the resume, lets the step grow to a fiftieth of the run.
+* The stop prints a stale iteration-limit message left by gmin stepping in the operating
+* point, and the run goes on.
+stop when time > 600n
 tran 0.5n 1.5u
+set nostepsizelimit
+delete all
+resume
 let last = length(time) - 1
 let outside = abs(v(vth) - v(vth)[last]) gt 1m
 let settle_ns = (vecmax(time * outside) - 500n) * 1e9
