@@ -21,12 +21,23 @@ sim: build
 	@signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(CORES) --out $(SIM_OUT); status=$$?; \
 	echo; cat $(SIM_OUT)/spec/table.md || status=1; exit $$status
 
-# Every configuration in signoff/ runs whole. A failing one does not stop the others, and
-# the target fails if any did. Sign-off's table calls the channel rows schematic while any block
-# is, so the jitter and zin decks are checked here for the extracted core. Sign-off only notes
-# an operating point that fell back to a transient one, so the stability logs are checked here.
+# Every configuration in signoff/ runs whole, all at once, so that the cores left idle by one
+# configuration's last long runs serve the others. Each one's output is printed when all have
+# ended. A failing one does not stop the others, and the target fails if any did. Sign-off's
+# table calls the channel rows schematic while any block is, so the jitter and zin decks are
+# checked here for the extracted core. Sign-off only notes an operating point that fell back
+# to a transient one, so the stability logs are checked here.
 test: build unit
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config; echo $$? > build/logs/$$name.status; } > build/logs/$$name.log 2>&1 & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	for cells in build/signoff/lewrgc/spec/jitter/*/cells.spice build/signoff/lewrgc/spec/zin/*/cells.spice; do \
 	  grep -q "core, extracted by Magic" $$cells || { echo "$$cells: no extracted core"; status=1; }; \
 	done; \
