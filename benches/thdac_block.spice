@@ -107,6 +107,10 @@ wrdata thdac_transfer.txt vth
 * and nostepsizelimit, read again at the resume, lets the step grow to a fiftieth of the run.
 * The stop prints a stale iteration-limit message left by gmin stepping in the operating
 * point, and the run goes on.
+* The transfer sweep leaves the two upper bits at code 63's level, so they are cleared for
+* the step from code 5 to 10.
+alter vbit4 dc = 0
+alter vbit5 dc = 0
 stop when time > 600n
 tran 0.5n 1.5u
 set nostepsizelimit
