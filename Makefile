@@ -21,17 +21,19 @@ sim: build
 	@signoff sim $(CONFIG) $(TT_BENCHES) --corner tt -j $(CORES) --out $(SIM_OUT); status=$$?; \
 	echo; cat $(SIM_OUT)/spec/table.md || status=1; exit $$status
 
-# Every configuration in signoff/ runs whole, all at once, so that the cores left idle by one
-# configuration's last long runs serve the others. Each one's output is printed when all have
-# ended. A failing one does not stop the others, and the target fails if any did. Sign-off's
-# table calls the channel rows schematic while any block is, so the jitter and zin decks are
-# checked here for the extracted core. Sign-off only notes an operating point that fell back
-# to a transient one, so the stability logs are checked here.
+# Every configuration in signoff/ runs whole, all at once. The others run at a lower priority
+# than the channel's, so they take the cores that its last long runs and its planted faults
+# leave idle. Each one's output is printed when all have ended. A failing one does not stop
+# the others, and the target fails if any did. Sign-off's table calls the channel rows
+# schematic while any block is, so the jitter and zin decks are checked here for the extracted
+# core. Sign-off only notes an operating point that fell back to a transient one, so the
+# stability logs are checked here.
 test: build unit
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config; echo $$? > build/logs/$$name.status; } > build/logs/$$name.log 2>&1 & \
+	  priority=10; test $$config = $(CONFIG) && priority=0; \
+	  { nice -n $$priority signoff run $$config; echo $$? > build/logs/$$name.status; } > build/logs/$$name.log 2>&1 & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -245,3 +245,39 @@ benches at single corners, locked and crossed.
      - ``stability_rcg``, ``stability_servo`` and ``stability_disc`` at every locked corner, and
        both decks in ``make crossed``. ``make test`` fails if a stability log holds
        "Transient op", and ``.ci/run`` prints the CI time.
+
+Review of the every-die repairs
+-------------------------------
+
+A fourth review read the input clamp's network, the busy-gated hysteresis, the split stability
+decks and their benches, and ran single benches at single corners. Two pulses at codes 1 to 4
+gave two hits at the four locked and ten crossed corners, so the release at low codes holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Once the hold-off ends only the rest hysteresis is left (0.8 to 2.5 mV over the corners,
+       1.03 mV at tt), under two sigmas of the comparator-input noise (0.56 to 0.60 mV rms).
+       The discriminator alone, ``vt`` falling at 10 mV/us through the code-5 level with
+       0.64 mV rms of seeded noise at tt, fired twice.
+     - medium
+     - Not built yet. The rest hysteresis is to be held near three sigmas of the noise with a
+       current that tracks the pair's gm, while the release margin at code 2 stays positive
+       at every locked and crossed corner.
+     - ``rest-hysteresis-noise`` in signoff/pending, until a seeded-noise slow-crossing row
+       comes with the fix.
+   * - Records and documents described an earlier state than the one built: the crossed-corner
+       record held three of the benches it named, the datasheet gave a mismatch result that
+       the hot-corner configuration no longer showed, and CI took 2430 s.
+     - medium
+     - ``make crossed`` was run to its end and every record that a document cites was rerun,
+       and the README, the datasheet and this table were corrected from those runs. The
+       benches keep their fine steps only where the channel moves, a search step ends at its
+       hit, and ``make test`` runs the three configurations at once.
+     - doc/records/crossed.txt with a line for every bench it names; the CI run time printed
+       by ``.ci/run``.

@@ -289,6 +289,28 @@ CI over 30 minutes
    because each new sample is a breakpoint after which ngspice cuts the step to a tenth. Only
    7 % fall between the windows, where a longer step could save time.
 
+Pulse train with growing steps between its windows
+   With the step allowed to grow between the noise windows, the train stopped at tt with
+   "timestep too small" at 6.03 us, 30 ns after the fourth pulse, at a regenerative edge of the
+   one-shot (the two-pulse bench's stall, under Benches below). The train keeps its 5 ns limit
+   between windows.
+
+Scan deck: logic clock edges lost on long steps
+   Where one analog step of channel_scan spans a change of the co-simulated logic's outputs,
+   d_cosim logs "XSPICE time is behind vtime" and the clock edges queued up to the end of
+   that step are lost. Inject pulses came out 200 to 300 ns long in place of 300 ns and 0.9 to
+   1.0 us apart, and after a 430 ns step at tt the first injection at code 10 never reached
+   the channel while the logic counted eight. With the narrower step windows all 24 injections
+   reach the channel at tt, and the counts, results and misses are unchanged at the four
+   locked corners, while the end times of the codes moved by up to 0.48 us. No row checks
+   that each injection arrives, so the item stays in signoff/pending. The fix is an analog
+   time point at every change of the logic's outputs.
+
+DAC bench stepped from code 53
+   The transfer sweep sets the code sources' DC levels and left bits 4 and 5 at code 63's
+   level, so the settling transient stepped from code 53 to 58, not from 5 to 10 (4.08 ns at
+   mismatch sample 1). Both bits are cleared before the transient, which gives 3.55 ns at tt.
+
 Highest firing code at the edge of its band
    ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave
    9 with a DAC unit of 1.60 um, 10 with 1.52 and 1.45 um, and 11 with 1.38 um, so the unit is

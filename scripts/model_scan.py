@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import concurrent.futures
 import glob
 import math
 import os
@@ -323,26 +324,39 @@ def main(argv=None):
         runs = Runs(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                     float(os.environ["SIGNOFF_VDD"]))
 
-        # BLOCKS
-        conveyor = runs.block("conveyor", "model_conveyor.spice", CONVEYOR_FIGURES,
-                              {"threshold": 0.072})
-        injector = runs.block("injector", "model_injector.spice", INJECTOR_FIGURES,
-                              {"rest": conveyor["in_rest_mv"] * 1e-3})
-        dac = runs.block("dac", "model_dac.spice", DAC_FIGURES)
-        disc = runs.block("disc", "model_disc.spice", DISC_FIGURES)
+        # BLOCKS AND TRANSISTOR CHANNEL
+        # The three chains share no figure, so they run side by side.
+        def conveyor_chain():
+            conveyor = runs.block("conveyor", "model_conveyor.spice", CONVEYOR_FIGURES,
+                                  {"threshold": 0.072})
+            injector = runs.block("injector", "model_injector.spice", INJECTOR_FIGURES,
+                                  {"rest": conveyor["in_rest_mv"] * 1e-3})
+            return conveyor, injector
+
+        def comparator_chain():
+            return (runs.block("dac", "model_dac.spice", DAC_FIGURES),
+                    runs.block("disc", "model_disc.spice", DISC_FIGURES))
+
+        def channel_chain():
+            runs.settle()
+            peak = runs.peak("photon", 2.0, CALIBRATION_LEVELS[0], False)
+            level = calibrate_level(peak, lambda tp: runs.peak(f"tp{tp * 1e3:.3f}", 0, tp, True))
+            code = first_quiet_code(lambda code: runs.fires(code, level),
+                                    guess=round(1.0 / PE_PER_CODE))
+            return peak, level, code
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+            chains = [pool.submit(chain) for chain in
+                      (conveyor_chain, comparator_chain, channel_chain)]
+            (conveyor, injector), (dac, disc), (peak, level, transistor_code) = [
+                chain.result() for chain in chains]
+
         parameters = model_parameters(conveyor, injector, dac, disc)
         parameters.update(fit_admittance(*read_spectrum(os.path.join(folder, "admittance.txt"))))
         parameters.update(fit_transimpedance(*read_spectrum(os.path.join(folder, "transimpedance.txt"))))
         print("fits: " + ", ".join(f"{key} {parameters[key]:.5g}" for key in
                                    ("cin", "gm1", "regulator_a0", "regulator_tau", "tia_gain",
                                     "tia_zero", "tia_f0", "tia_q")), file=sys.stderr)
-
-        # TRANSISTOR CHANNEL
-        runs.settle()
-        peak = runs.peak("photon", 2.0, CALIBRATION_LEVELS[0], False)
-        level = calibrate_level(peak, lambda tp: runs.peak(f"tp{tp * 1e3:.3f}", 0, tp, True))
-        transistor_code = first_quiet_code(lambda code: runs.fires(code, level),
-                                           guess=round(1.0 / PE_PER_CODE))
         parameters["tp_level_v"] = level
 
         # DISCRIMINATOR AGAINST THE MODEL'S PULSE

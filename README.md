@@ -109,7 +109,7 @@ committed core keeps its old sizes for now (doc/failures.rst).
 ## Set-up
 
     make sim     # the channel benches at typical in one signoff sim, then the table of rows
-    make test    # CI's test: the unit tests, then signoff run on every configuration in signoff/
+    make test    # CI's test: the unit tests, then signoff run on every configuration in signoff/ at once
     make plots   # the datasheet's curves into doc/img (about 25 minutes on 2 cores)
 
 `make sim` runs the channel benches (TT_BENCHES in the Makefile) at tt in one `signoff sim` that
@@ -169,6 +169,6 @@ fails, falls back to a transient operating point, or leaves a missing or garbled
 | tests/ | unit tests of those programs and of the EXTBlock script; tests/faults holds planted faults |
 | signoff/lewrgc.toml | the channel's configuration, with the locked limits and the pending list beside it |
 | signoff/core.toml | the drawn core alone (kind analog): DRC, LVS, its input impedance and the layout fault |
-| signoff/disc_hot.toml | the discriminator at three hot corners |
+| signoff/hot.toml | the channel and the discriminator at the hot corners of each skew, with the low-code mismatch row |
 | corners/crossed.toml | the nine crossed corners, for `make crossed` only |
 | doc/ | design review, failure notes, recorded runs and plots (doc/img, written by `make plots` and `make core-png`) |
