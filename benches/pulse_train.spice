@@ -7,7 +7,7 @@ lewrgc pulse train, eight 1 p.e. pulses at 600 kHz and 2 us without input, code 
 * first pulse, period, noise half-window and the start of the quiet window
 .param first=1u period={1/600k} half_window=100n
 .param quiet_start={first + 7*period + 500n} quiet_stop={quiet_start + 2u}
-.param noise_step=0.5n noise_level=0
+.param noise_step=1n noise_level=0
 .csparam first={first}
 .csparam period={period}
 .csparam half_window={half_window}
@@ -38,6 +38,8 @@ vfire fire 0 pwl(
 * at vt because R_T and the TIA mirror make their noise there as a current and the conveyor's
 * reaches vt through the mirror, so vt's own impedance gives it the right spectrum.
 * Gaussian steps held for noise_step, one source a window, in series, each starting at its window.
+* Each step is a breakpoint that costs the solver four or five points, so the steps are held
+* 1 ns. Their spectrum then falls 3 % by 100 MHz, and vt's own tail lasts 14 ns.
 vnoise1 0 noise1 dc 0 ac 1 trrandom(2 {noise_step} {first-half_window} {noise_level} 0)
 vnoise2 noise1 noise2 dc 0 trrandom(2 {noise_step} {first+period-half_window} {noise_level} 0)
 vnoise3 noise2 noise3 dc 0 trrandom(2 {noise_step} {first+2*period-half_window} {noise_level} 0)
