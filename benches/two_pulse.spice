@@ -7,7 +7,6 @@ lewrgc two 1 p.e. pulses 1 us apart at codes 2 and 3
 .csparam with_code2={with_code2}
 .param second={first + spacing}
 .csparam first={first}
-.csparam second={second}
 .csparam stop={second + 600n}
 .csparam half_supply={vdd/2}
 
@@ -32,14 +31,6 @@ let hits_code2 = 0
 let hits_code3 = 0
 let first_end = first + 100n
 
-* STEP WINDOWS
-* The step may grow to a fiftieth of the run while the channel rests, and keeps to 5 ns
-* from 5 ns before each avalanche until the one-shot has rearmed after the first.
-* ngspice reads the step limit again at each resume.
-let rest_first = first - 5n
-let busy_first = first + 400n
-let rest_second = second - 5n
-
 save hit xtester.xchannel.xfrontend.vt xtester.xchannel.xfrontend.vth
 
 * CODE 2
@@ -47,20 +38,7 @@ save hit xtester.xchannel.xfrontend.vt xtester.xchannel.xfrontend.vth
 * leaves code 2 out, because a sample that rests at its trip point there can stall the
 * solver and void the code-3 figure with it.
 if with_code2 > 0
-  set nostepsizelimit
-  stop when time > $&rest_first
-  tran 5n $&stop
-  unset nostepsizelimit
-  delete all
-  stop when time > $&busy_first
-  resume
-  set nostepsizelimit
-  delete all
-  stop when time > $&rest_second
-  resume
-  unset nostepsizelimit
-  delete all
-  resume
+  tran 1n $&stop 0 5n
   let high = v(hit) gt half_supply
   let points = length(high)
   let rising = (high[1,points-1] - high[0,points-2]) gt 0.5
@@ -71,20 +49,7 @@ end
 * CODE 3
 alterparam code = 3
 reset
-set nostepsizelimit
-stop when time > $&rest_first
-tran 5n $&stop
-unset nostepsizelimit
-delete all
-stop when time > $&busy_first
-resume
-set nostepsizelimit
-delete all
-stop when time > $&rest_second
-resume
-unset nostepsizelimit
-delete all
-resume
+tran 1n $&stop 0 5n
 let high = v(hit) gt half_supply
 let points = length(high)
 let rising = (high[1,points-1] - high[0,points-2]) gt 0.5
