@@ -30,7 +30,7 @@ Block diagram
                                                                       hit --> [scan] --> code, inject, result
      iref --> [bias] --> filtered bias lines to every block
 
-The core (conveyor, Cc, TIA and R_T) is drawn. It measures 11,523 um2.
+The core (conveyor, Cc, TIA and R_T) is drawn. It measures 12,893 um2.
 
 .. image:: img/core_layout.png
    :width: 500
@@ -56,13 +56,14 @@ The scan logic (rtl/scan.sv) sits beside the channel on the same supply and driv
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``.ci/run`` on a clean clone (commit ad87b82, 2026-12-20),
-which ran ``signoff run`` on each configuration in signoff/ and ended SIGNOFF PASS for all three. The channel rows ran on the core as
-extracted by Magic from the drawn layout (capacitance only) with the other five blocks as
-hand-written SPICE. Sign-off's own table calls these rows "met on the schematic" because the
-channel still holds schematic blocks. The model rows compare the real-number model with that
-same transistor channel. The logic rows ran the RTL with the model in Icarus, and the flow rows
-come from the routed netlist of the kit's OpenROAD flow.
+Every figure below comes from one ``.ci/run`` on a clean clone (commit 23b8f06, 2026-12-21),
+which ran ``signoff run`` on each configuration in signoff/ and ended SIGNOFF PASS for all
+three. The channel rows ran on the core as extracted by Magic from the drawn layout
+(capacitance only) with the other five blocks as hand-written SPICE. Sign-off's own table calls
+these rows "met on the schematic" because the channel still holds schematic blocks. The model
+rows compare the real-number model with that same transistor channel. The logic rows ran the
+RTL with the model in Icarus, and the flow rows come from the routed netlist of the kit's
+OpenROAD flow.
 
 Corners: tt is 1.2 V and 27 C, ss_cold is 1.08 V and 0 C, ss_hot is 1.08 V and 70 C (both on
 worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
@@ -80,17 +81,17 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - Source
    * - jitter, 1 p.e. from 35 pF at code 5 (ps)
      - at most 80
-     - 32.8
-     - 31.2
-     - 41.3
-     - 27.6
+     - 33.8
+     - 32.5
+     - 42.6
+     - 28.2
      - extracted core, .noise over slew
    * - zin, input impedance at 10 MHz (Ohm)
      - at most 40
-     - 24.3
+     - 24.1
      - 23.8
-     - 33.5
-     - 19.5
+     - 33.3
+     - 19.2
      - extracted core
    * - pulse_hits, eight 1 p.e. pulses at 600 kHz
      - exactly 8
@@ -108,14 +109,14 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - extracted core, seeded noise estimate
    * - offset, threshold sigma before trim (p.e.)
      - at most 0.25
-     - 0.089
+     - 0.080
      -
      -
      -
      - extracted core, 30 mismatch samples
    * - power (mW)
      - at most 0.9
-     - 0.494
+     - 0.505
      -
      -
      -
@@ -136,45 +137,45 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - extracted core with co-simulated logic
    * - stability_rcg, worst of three loads (deg)
      - at least 45
-     - 59.0
-     - 61.4
-     - 63.4
-     - 55.8
+     - 57.6
+     - 60.7
+     - 61.9
+     - 54.0
      - extracted core
-   * - stability_servo (deg)
+   * - stability_servo, worst of three loads (deg)
      - at least 45
-     - 77.0
-     - 89.6
-     - 77.4
-     - 75.3
+     - 76.7
+     - 76.4
+     - 78.0
+     - 74.4
      - extracted core
    * - startup, settling after the supply ramp (us)
      - at most 50
-     - 6.5
-     - 8.6
-     - 8.2
-     - 3.8
+     - 6.3
+     - 8.8
+     - 7.9
+     - 3.0
      - extracted core
    * - scan_agreement, model scan against transistors (codes)
      - at most 2
      - 1
      - 1
      - 0
-     - 0
+     - 1
      - model against extracted core
    * - model_peak, 1 p.e. peak at vt, model against transistors (%)
      - at most 10
-     - 1.12
-     - 0.46
-     - 0.58
-     - 2.26
+     - 1.26
+     - 0.30
+     - 0.75
+     - 2.33
      - model against extracted core
    * - model_peak_close (stretch, %)
      - at most 5
-     - 1.12
-     - 0.46
-     - 0.58
-     - 2.26
+     - 1.26
+     - 0.30
+     - 0.75
+     - 2.33
      - model against extracted core
    * - logic_bench, failures of 35 cases
      - none
@@ -206,19 +207,14 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - routed netlist, slow and fast libraries
    * - jitter_320p, 1 p.e. from 320 pF (stretch, ps)
      - at most 200
-     - 205, missed
+     - 205.7, missed
      -
      -
      -
      - extracted core
 
-The 320 pF stretch row is missed by 5 ps. doc/failures.rst gives the noise analysis and the
-attempts so far. The stability figures here and in the next table come from the eleven-channel
-deck, which reached its operating point at ss_cold and ss_hot only through ngspice's transient
-fallback, and whose shared tester pins coupled its probes. The split decks (signoff sim at each
-corner, extracted core) give stability_rcg 59.2, 61.7, 63.5 and 56.1 degrees,
-stability_servo 77.0, 76.5, 78.4 and 75.2, and stability_disc 56.3, 63.2, 68.9 and 52.4 at tt,
-ss_cold, ss_hot and ff_cold.
+The 320 pF stretch row is missed by 6 ps. doc/failures.rst gives the noise analysis and the
+attempts so far.
 
 .. list-table:: Rows of our own
    :header-rows: 1
@@ -233,24 +229,24 @@ ss_cold, ss_hot and ff_cold.
      - Source
    * - stability_disc, idle clamp of the discriminator, worst of codes 3 to 9 (deg)
      - at least 45
-     - 54.4
-     - 70.9
-     - 62.2
-     - 52.3
+     - 56.3
+     - 63.2
+     - 68.9
+     - 52.4
      - extracted core
    * - zin_low_supply, vdd 30 mV under 1.08 V (Ohm)
      - at most 40
      -
      - 25.3
-     - 34.4
+     - 34.2
      -
      - extracted core
    * - input_clamp, lowest ``in`` in a 511 keV LYSO pulse (mV)
      - at least -300
-     - -218
-     - -223
-     - -229
-     - -209
+     - -160
+     - -79
+     - -196
+     - -148
      - extracted core
    * - dac_steps, smallest DAC step over 30 mismatch samples (mV)
      - at least 2
@@ -266,6 +262,13 @@ ss_cold, ss_hot and ff_cold.
      - 0
      - 0
      - extracted core
+   * - two_pulse_code2, two_pulse_code3, hits from two 1 p.e. pulses 1 us apart
+     - exactly 2
+     - 2, 2
+     - 2, 2
+     - 2, 2
+     - 2, 2
+     - extracted core
    * - scan_threshold_write, scan_live_valid, scan_dead_valid, scan_stuck_valid
      - as the logic requires
      - met
@@ -274,22 +277,40 @@ ss_cold, ss_hot and ff_cold.
      -
      - co-simulated logic
 
+signoff/hot.toml holds the channel and the discriminator at the hot corners of each skew, where
+V(in) rests lowest, the pair's gm is least and the one-shot's nodes leak most. There ff_hot is
+ff at 1.32 V, ff_hot_low ff at 1.08 V, sf_hot sf at 1.08 V, fs_hot fs at 1.32 V and fs_hot_low
+fs at 1.08 V, all at 70 C, with the passives of the process's locked corner (typical for sf and
+fs at 1.08 V).
+
+==========================================================  ==============  =====================================
+Row                                                         Limit           Value
+==========================================================  ==============  =====================================
+disc_ramp_hot, hits from one slow crossing                  exactly 1       1 at ff_hot, sf_hot and fs_hot
+disc_level_hot, hits from a level held 10 us                exactly 1       1 at ff_hot, sf_hot and fs_hot
+pulse_hits_hot, eight 1 p.e. pulses at 600 kHz              exactly 8       8 at ff_hot_low, ff_hot and fs_hot_low
+peak_hot, 1 p.e. peak at ``vt`` (mV)                        at least 35     35.6, 38.1 and 35.5
+input_clamp_hot, lowest ``in`` in a 511 keV pulse (mV)      at least -300   -268, -260 and -254
+two_pulse_code2_hot, two_pulse_code3_hot                    exactly 2       2 at ff_hot, sf_hot and fs_hot
+two_pulse_code3_mismatch, 30 samples at each corner         exactly 2       2 in all 60, at ff_hot and sf_hot
+==========================================================  ==============  =====================================
+
 The model_scan bench also gives, in the same run:
 
 ============================================  ======  ========  ========  ========
 Figure                                        tt      ss_cold   ss_hot    ff_cold
 ============================================  ======  ========  ========  ========
-1 p.e. peak at vt, transistors (mV)           42.2    44.9      42.8      41.0
-1 p.e. peak at vt, model (mV)                 41.7    44.7      42.6      40.0
-tp level of the 1 p.e.-equivalent (mV)        47.9    46.8      52.1      47.1
+1 p.e. peak at vt, transistors (mV)           42.3    44.9      43.0      41.0
+1 p.e. peak at vt, model (mV)                 41.8    44.8      42.6      40.1
+tp level of the 1 p.e.-equivalent (mV)        48.0    47.0      52.3      46.9
 threshold code of that charge, transistors    10      10        9         10
-the same from the model's scan                9       9         9         10
-overdrive a 1 p.e. pulse needs (mV)           5.67    6.11      6.20      5.71
+the same from the model's scan                9       9         9         9
+overdrive a 1 p.e. pulse needs (mV)           5.79    6.02      6.34      5.82
 ============================================  ======  ========  ========  ========
 
 The tp level's sensitivity is 2.13 % of the 1 p.e. peak per mV at tt (injcal bench,
-``signoff sim signoff/lewrgc.toml injcal --corner tt``, extracted core), so a tester should hold
-``tp`` to about 0.5 mV for 1 % of charge.
+``signoff sim signoff/lewrgc.toml injcal --corner tt`` on 2026-12-21, extracted core), so a
+tester should hold ``tp`` to about 0.5 mV for 1 % of charge.
 
 Discriminator hysteresis and release
 ------------------------------------
@@ -298,7 +319,9 @@ The discriminator's hysteresis current flows while ``trip`` is high and the one-
 or firing. While ``hit`` is high the release level lies the busy hysteresis under the trip
 point, so noise on the 13.9 ns tail cannot retrigger. Once ``hit`` falls only the rest
 hysteresis left by the idle clamp and the Schmitt trigger remains, and a resting ``vt`` at
-code 2 lies under the release level, so the channel rearms at every code from 2 up.
+code 2 lies under the release level, so the channel without mismatch rearms at every code
+from 2 up. The rest hysteresis is under two sigmas of the noise at the comparator input, so
+a slow falling crossing with noise can refire the rearmed one-shot (signoff/pending).
 
 The busy hysteresis comes from the disc_block bench (the discriminator alone on its fixture),
 and the rest of the table from the disc_release bench, which lifts ``vt`` of the whole channel
@@ -306,8 +329,9 @@ through the code-2 level and back with a slow current ramp. The release margin i
 less the rest hysteresis. The release gap is the measured distance from the resting ``vt`` up to
 the release level at code 2, which also holds the comparator's early trip. Each figure is from
 ``signoff sim`` of that bench at that corner, with signoff/lewrgc.toml at the locked corners and
-signoff/hot.toml at the hot ones, on the extracted core with schematic blocks. ff_hot is ff at
-1.32 V, sf_hot sf at 1.08 V and fs_hot fs at 1.32 V, all at 70 C.
+signoff/hot.toml at the hot ones, on the extracted core with schematic blocks. The runs were
+repeated on 2026-12-21 and gave the same figures. ff_hot is ff at 1.32 V, sf_hot sf at 1.08 V
+and fs_hot fs at 1.32 V, all at 70 C.
 
 ==========================  ======  ========  ========  ========  ======  ======  ======
 Figure (mV)                 tt      ss_cold   ss_hot    ff_cold   ff_hot  sf_hot  fs_hot
@@ -320,19 +344,20 @@ release margin              6.56    7.03      6.68      6.00      5.02    5.83  
 release gap                 5.81    6.66      5.03      5.60      2.94    1.61    4.32
 ==========================  ======  ========  ========  ========  ======  ======  ======
 
-The two_pulse bench (two 1 p.e. pulses 1 us apart) gave two hits at code 2 and two at code 3 at
-all seven corners. In disc_block at sf_hot the pair's ``vt`` side has only 70 to 80 mV from
-source to drain, so its gm is about half that at tt. The same currents then give the widest hysteresis and the earliest trip,
-and the release gap is smallest there.
+In the CI run the two_pulse bench (two 1 p.e. pulses 1 us apart) gave two hits at code 2 and
+two at code 3 at all seven corners. In disc_block at sf_hot the pair's ``vt`` side has only 70
+to 80 mV from source to drain, so its gm is about half that at tt. The same currents then give
+the widest hysteresis and the earliest trip, and the release gap is smallest there.
 
-With 30 mismatch samples at code 3 (``signoff run signoff/hot.toml``), every sample at sf_hot
-gave two hits. At ff_hot 6 of 30 gave none, because the 1 p.e. pulse there clears the code-3
-level by at most 3.8 mV in those samples, under the overdrive of about 5.8 mV that a pulse needs
-to fire (model_scan at tt). The input
-clamp's leak at fast hot corners shrinks the pulse (see the pending list), and no sample stayed
-tripped. At code 2, which no mismatch row holds, one sf_hot sample rested tripped and one fired
-a third time as ``vt`` recovered from a pulse, because the spread of the trip point between
-samples is as large as the release gap there.
+In the CI run, 30 mismatch samples at code 3 (``two_pulse_code3_mismatch`` in
+signoff/hot.toml) gave two hits in every sample at ff_hot and at sf_hot. Code 2 has no mismatch
+row yet. A recorded run of 30 samples at sf_hot with both codes (``signoff sim signoff/hot.toml
+two_pulse --corner sf_hot --samples 30 --at with_code2=1``, 2026-12-21) gave two hits at code 3
+in every sample, but at code 2 two samples rested tripped and gave none, two fired a third
+time as ``vt`` recovered from a pulse, and in one the transient stopped with "timestep too
+small" at 1.44 us. At sf_hot the release level lies only 1.6 mV over the
+resting ``vt``, while the threshold spreads by about 3 mV rms between samples before trim, so
+we do not recommend code 2 on an untrimmed channel. signoff/pending lists the case.
 
 Curves
 ------

@@ -134,8 +134,8 @@ simulation that shows it before it was fixed.
      - The kick is a 1 V step with a 100 ps edge from a 50 Ohm tester source through a
        0.26 pF probe capacitor, and the record gives the ringing frequency and the decay of
        successive peaks.
-     - ``make kick`` at tt and ff_cold (doc/records/kick.txt): rings at 189 and 228 MHz, each
-       peak 0.12 to 0.14 of the one before.
+     - ``make kick`` at tt and ff_cold (doc/records/kick.txt, 2026-12-21): rings at 189 and
+       228 MHz, the second peak 0.14 and 0.15 of the first.
    * - ``function_tt`` sat at 9, the lower edge of its band.
      - medium
      - The DAC unit was narrowed from 1.68 to 1.49 um, the middle of the widths that give 10

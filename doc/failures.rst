@@ -289,11 +289,53 @@ CI over 30 minutes
    because each new sample is a breakpoint after which ngspice cuts the step to a tenth. Only
    7 % fall between the windows, where a longer step could save time.
 
-Pulse train with growing steps between its windows
-   With the step allowed to grow between the noise windows, the train stopped at tt with
+CI over 30 minutes, again
+   With the hot-corner configuration grown to the pulse train, the peak, the input clamp and 60
+   mismatch samples of the two-pulse bench, the clean-clone CI run took 2430 s, and 3130 s on
+   a busy machine. The largest parts were the offset row's 30 charge searches (about 3,600
+   CPU-s), the pulse trains of both configurations (3,500), the two-pulse bench (2,900), the
+   channel scan (2,300), the model scan (1,300, and as much again in its planted fault), the
+   jitter bench (1,000) and the DAC's 30 mismatch samples (800, and again in its fault). The
+   peak, jitter and input clamp benches held a 10 to 50 ps step for 200 to 300 ns, most of it
+   while the channel rested, and the scan deck held 500 ps for the whole of each 500 ns
+   injection.
+
+   We cut the CPU time without changing a row, a sample, a corner or a figure beyond the
+   solver's scatter:
+
+   * The peak, jitter, input clamp and DAC benches and the model's discriminator bench keep
+     their fine step only from 5 ns before each pulse until the channel has settled. The peaks at the hot corners moved by 0.03 mV (35.495 to 35.462 mV at fs, 1.08 V,
+     70 C), and every other figure of these benches is unchanged.
+   * A search step ends at its hit, since the verdict is known then. A quiet step still runs
+     its whole window, and each step's waveform is a prefix of the old one, so every verdict
+     and threshold is unchanged.
+   * The scan deck keeps 500 ps for 100 ns from the rise of inject and 80 ns from its fall.
+     The scan's counts and decisions are unchanged (see the note on lost clock edges below).
+   * The DAC's 64 operating points go straight to gmin stepping, since Newton from zero took
+     the bias nodes to NaN at every code. A dc sweep over one code source took longer (12.4
+     against 10.5 s), because Newton from the previous code failed at 50 of the 64 codes.
+   * The model scan runs its block benches, its comparator benches and its transistor channel
+     side by side, in 140 s at tt in place of 217.
+   * The pulse train's noise steps are held 1 ns in place of 0.5 ns, with the source sized
+     from the same .noise run, which takes 39 % off each train (286 against 467 CPU-s at tt).
+     Hits and quiet hits are unchanged at tt, and the quiet window's noise reads 574 uV
+     against the 561.5 uV of the .noise run (562 uV with 0.5 ns steps).
+   * make test runs the three configurations at once, the hot-corner and core ones at a lower
+     priority, so they take the cores that the channel's last runs and planted faults leave.
+
+   On clean clones with 8 cores CI took 2061 s with the first four changes and the three
+   configurations at once, 1847 s (13,880 CPU-s) with the model scan's chains side by side and
+   the lower priority as well, and 1527 s (11,590 CPU-s) with the pulse train's 1 ns steps
+   and the two-pulse bench back on its 5 ns limit (below).
+
+Long steps between pulses
+   With the step allowed to grow between the noise windows, the pulse train stopped at tt with
    "timestep too small" at 6.03 us, 30 ns after the fourth pulse, at a regenerative edge of the
-   one-shot (the two-pulse bench's stall, under Benches below). The train keeps its 5 ns limit
-   between windows.
+   one-shot (the two-pulse bench's stall, under Benches below). With long steps in the 1 us
+   between its pulses, the two-pulse bench passed at the four locked corners, the three hot
+   ones and in 60 mismatch samples, but stalled the same way at ss, 1.08 V, 70 C with bcs
+   passives, 69 ns after the second pulse (``make crossed``), where its 5 ns limit throughout
+   gives two hits at both codes. Both benches keep the 5 ns limit between pulses.
 
 Scan deck: logic clock edges lost on long steps
    Where one analog step of channel_scan spans a change of the co-simulated logic's outputs,
@@ -310,6 +352,17 @@ DAC bench stepped from code 53
    The transfer sweep sets the code sources' DC levels and left bits 4 and 5 at code 63's
    level, so the settling transient stepped from code 53 to 58, not from 5 to 10 (4.08 ns at
    mismatch sample 1). Both bits are cleared before the transient, which gives 3.55 ns at tt.
+
+Code 2 under mismatch at sf, 1.08 V, 70 C
+   A recorded run of 30 mismatch samples of the two-pulse bench at sf, 1.08 V, 70 C with both
+   codes (signoff sim signoff/hot.toml two_pulse --corner sf_hot --samples 30 --at
+   with_code2=1) gave two hits at code 3 in every sample, but at code 2 two samples rested
+   tripped and gave none, two fired a third time as ``vt`` recovered from a pulse, and in one
+   the transient stopped with "timestep too small" at 1.44 us. There
+   the release level lies only 1.6 mV over the resting ``vt``, and the threshold spreads by
+   about 3 mV rms between samples before trim. Not mended yet. The fix belongs with the rest
+   hysteresis (signoff/pending), which sets the same release level, and a CI row for code 2
+   under mismatch comes with it.
 
 Highest firing code at the edge of its band
    ``function_tt`` was 9, the lower edge of 9 to 11. The code search on the extracted core gave

@@ -25,86 +25,99 @@ kit's device generators, and every channel bench simulates it as extracted.
 
 ## Results
 
-All figures below come from one `.ci/run` on a clean clone of commit ad87b82 with the shared
-lock beside it and an empty HOME, made on 2026-12-20. It exited 0, and all three configurations
-ended SIGNOFF PASS (the only missed figure is the stretch row jitter_320p, which gates nothing).
-It took 3320 s on 8 cores while a 2-core `make plots` ran beside it; the channel's rows took
-2651 s of that and its three planted faults 616 s.
-Every channel bench ran on the core as extracted by Magic from the drawn layout (capacitance
-only), with the other five blocks as hand-written SPICE. Sign-off's table calls these rows "met on
-the schematic", because the channel still holds schematic blocks; each run's cells file names the
-core "extracted by Magic", and `make test` checks that for the jitter and input impedance decks.
-The model rows hold the real-number model (model/channel.sv) against that transistor channel,
-with the model's parameters fitted to block benches at the same corner. The value is the worst
-over tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and ff_cold (1.32 V, 0 C)
-unless a corner is named. doc/datasheet.rst gives every row at each corner.
+All figures below come from one `.ci/run` on a clean clone of commit 23b8f06 with the shared
+lock beside it and an empty HOME, made on 2026-12-21. It exited 0 in 1527 s on 8 cores, and
+core, hot and lewrgc each ended SIGNOFF PASS. The only missed figure is the stretch row
+jitter_320p, which gates nothing. Every channel bench ran on the core as extracted by Magic from
+the drawn layout (capacitance only), with the other five blocks as hand-written SPICE.
+Sign-off's table calls these rows "met on the schematic", because the channel still holds
+schematic blocks. Each run's cells file names the core "extracted by Magic", and `make test`
+checks that for the jitter and input impedance decks. The model rows hold the real-number model
+(model/channel.sv) against that transistor channel, with the model's parameters fitted to block
+benches at the same corner. A value is the worst over tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C),
+ss_hot (1.08 V, 70 C) and ff_cold (1.32 V, 0 C) unless a corner is named, and
+doc/datasheet.rst gives every row at each corner.
 
 | Row | Limit | Value | Worst at | Source |
 |---|---|---|---|---|
-| jitter, 1 p.e. from 35 pF at code 5 | at most 80 ps | 41.3 ps | ss_hot (tt 32.8) | extracted core |
-| zin, input impedance at 10 MHz | at most 40 Ohm | 33.5 Ohm | ss_hot (tt 24.3) | extracted core |
+| jitter, 1 p.e. from 35 pF at code 5 | at most 80 ps | 42.6 ps | ss_hot (tt 33.8) | extracted core |
+| zin, input impedance at 10 MHz | at most 40 Ohm | 33.3 Ohm | ss_hot (tt 24.1) | extracted core |
 | pulse_hits, eight 1 p.e. pulses at 600 kHz | exactly 8 | 8 | every corner | extracted core, seeded noise estimate |
 | pulse_quiet, 2 us without input | none | 0 | every corner | extracted core, seeded noise estimate |
-| offset, threshold sigma before trim | at most 0.25 p.e. | 0.089 p.e. | tt, 30 samples | extracted core |
-| power | at most 0.9 mW | 0.494 mW | tt | extracted core |
+| offset, threshold sigma before trim | at most 0.25 p.e. | 0.080 p.e. | tt, 30 samples | extracted core |
+| power | at most 0.9 mW | 0.505 mW | tt | extracted core |
 | function_tt, highest firing code for 1 p.e. | 9 to 11 | 10 | tt | extracted core |
 | function_corners, scan decisions missed | none | 0 | every corner | extracted core with co-simulated logic |
-| stability_rcg, worst of three loads | at least 45 deg | 55.8 deg | ff_cold | extracted core |
-| stability_servo | at least 45 deg | 75.3 deg | ff_cold | extracted core |
-| startup, settling after the supply ramp | at most 50 us | 8.6 us | ss_cold | extracted core |
-| scan_agreement, model scan against transistors | at most 2 codes | 1 code | tt and ss_cold | model against extracted core |
-| model_peak, 1 p.e. peak, model against transistors | at most 10 % | 2.26 % | ff_cold | model against extracted core |
+| stability_rcg, worst of three loads | at least 45 deg | 54.0 deg | ff_cold | extracted core |
+| stability_servo, worst of three loads | at least 45 deg | 74.4 deg | ff_cold | extracted core |
+| startup, settling after the supply ramp | at most 50 us | 8.8 us | ss_cold | extracted core |
+| scan_agreement, model scan against transistors | at most 2 codes | 1 code | tt, ss_cold and ff_cold | model against extracted core |
+| model_peak, 1 p.e. peak, model against transistors | at most 10 % | 2.33 % | ff_cold | model against extracted core |
 | logic_bench, failures of 35 cases | none | 0 | one run | RTL with the model, Icarus |
 | logic_reset, unknown outputs after reset | none | 0 | one run | RTL, Icarus |
 | flow_violations | none | 0 | one run | routed netlist |
 | slack_slow, slack_fast, 5 % derate | not negative | 0.241 ns, 0.101 ns | one run | routed netlist |
-| jitter_320p (stretch) | at most 200 ps | 205 ps, missed | tt | extracted core |
-| model_peak_close (stretch) | at most 5 % | 2.26 % | ff_cold | model against extracted core |
+| jitter_320p (stretch) | at most 200 ps | 205.7 ps, missed | tt | extracted core |
+| model_peak_close (stretch) | at most 5 % | 2.33 % | ff_cold | model against extracted core |
 
-In that run the stability bench, eleven channels in one circuit, reached its operating point at
-ss_cold and ss_hot only through ngspice's transient fallback. It has since been split into
-`stability` (the regulation loop with its three loads, and the servo) and `stability_disc` (the
-discriminator's clamp at codes 3 to 9). Each solves one channel at a time, excites one probe per
-AC run, and reaches its operating point directly at the four locked and the nine crossed
-corners. The old deck excited every probe at once on shared tester pins, which moved the clamp
-loop's readings by up to 10 degrees (doc/failures.rst). With the split decks on the extracted
-core, stability_rcg reads 59.2 degrees at tt and 56.1 at ff_cold, stability_servo 77.0 and
-75.2, and stability_disc 56.3 and 52.4 (signoff sim at each corner). The three planted faults
-of the channel configuration were caught in the same run: the DAC fed from the wrong bias line in the channel
-(scan_agreement), a DAC bit source with half its weight (dac_steps), and a scan that counts a
-code with exactly half its injections firing as low (logic_bench). The flow's violation count leaves out
-KLayout's 15 density and coverage items, which are judged on the whole chip after its fill.
+The three planted faults of the channel configuration were caught in the same run: the DAC fed
+from the wrong bias line in the channel (scan_agreement), a DAC bit source with half its weight
+(dac_steps), and a scan that counts a code with exactly half its injections firing as low
+(logic_bench). The flow's violation count leaves out KLayout's 15 density and coverage items,
+which are judged on the whole chip after its fill.
 
-The project adds rows of its own, all met in the same run:
+The project adds rows of its own, all met in the same run. Those of signoff/hot.toml run at the
+hot corners of each skew: ff_hot is ff at 1.32 V, ff_hot_low ff at 1.08 V, sf_hot sf at 1.08 V,
+fs_hot fs at 1.32 V and fs_hot_low fs at 1.08 V, all at 70 C.
 
 | Row | Limit | Value | Worst at |
 |---|---|---|---|
-| stability_disc, discriminator idle clamp, worst of codes 3 to 9 | at least 45 deg | 52.3 deg | ff_cold |
-| zin_low_supply, input impedance with vdd at 1.05 V | at most 40 Ohm | 34.4 Ohm | ss_hot |
-| input_clamp, lowest level of `in` in a 511 keV LYSO pulse | at least -300 mV | -229 mV | ss_hot |
+| stability_disc, discriminator idle clamp, worst of codes 3 to 9 | at least 45 deg | 52.4 deg | ff_cold |
+| zin_low_supply, input impedance with vdd at 1.05 V | at most 40 Ohm | 34.2 Ohm | ss_hot |
+| input_clamp, lowest level of `in` in a 511 keV LYSO pulse | at least -300 mV | -196 mV | ss_hot |
 | dac_steps, smallest DAC code step, 30 mismatch samples | at least 2 mV | 3.17 mV | tt |
 | startup_quiet, hits during and after the supply ramp | none | 0 | every corner |
+| two_pulse_code2, two_pulse_code3, hits from two 1 p.e. pulses 1 us apart | exactly 2 | 2 | every corner |
 | scan_threshold_write, scan_live_valid, scan_dead_valid, scan_stuck_valid | as the scan logic requires | met | tt |
+| disc_ramp_hot, disc_level_hot, hits from a slow crossing and from a level held 10 us | exactly 1 | 1 | ff_hot, sf_hot, fs_hot |
+| pulse_hits_hot, eight 1 p.e. pulses at 600 kHz | exactly 8 | 8 | ff_hot_low, ff_hot, fs_hot_low |
+| peak_hot, 1 p.e. peak at `vt` | at least 35 mV | 35.5 mV | fs_hot_low |
+| input_clamp_hot | at least -300 mV | -268 mV | ff_hot_low |
+| two_pulse_code2_hot, two_pulse_code3_hot | exactly 2 | 2 | ff_hot, sf_hot, fs_hot |
+| two_pulse_code3_mismatch, 30 samples at each of two corners | exactly 2 | 2 in all 60 | ff_hot, sf_hot |
 
 The drawn core has its own configuration, signoff/core.toml (kind analog). In the same run it gave
-zero DRC errors, an LVS match, an area of 11,523 um2 and a core-alone input impedance within
-40 Ohm at tt, ss_hot and ff_cold, and its planted layout fault was caught: SIGNOFF PASS. The
-discriminator's hot-corner rows in signoff/disc_hot.toml (one hit from a slow crossing and one
-from a level held 10 us, at ff 1.32 V, sf 1.08 V and fs 1.32 V, all at 70 C) gave SIGNOFF PASS.
+zero DRC errors, an LVS match, an area of 12,893 um2 and a core-alone input impedance of at most
+30.4 Ohm at tt, ss_hot and ff_cold, and its planted layout fault was caught.
 
-`make crossed` ran each block's shortest bench at nine crossed corners on the extracted core
-(doc/records/crossed.txt). Input impedance (at most 34.0 Ohm, 34.3 Ohm with vdd at 1.05 V), the
-DAC, the bias tree, the discriminator (one hit from a slow crossing and from a held level at
-every corner) and the regulation loop (at least 57 degrees) hold there. At ff 1.08 V and 1.32 V
-and fs 1.08 V, all at 70 C, the servo rails and the 1 p.e. peak at `vt` shrinks, because the
-input clamp leaks into `in`, and the stability bench at ff 1.32 V 0 C with wcs passives did not
-finish in 30 minutes. The servo is listed in signoff/pending. The split stability decks have
-since reached their operating points directly at all nine crossed corners (signoff sim on
-corners/crossed.toml, extracted core). The regulation loop holds at least 56.7 degrees wherever
-the servo has loop gain, and the clamp loop at least 49.9 degrees (fs, 1.32 V, 0 C). Of five
-clamp sizings tried on the schematic, a 4 um clamp reference with a 640 um clamp mends the leak on the extracted core, but
-with it the stability deck falls back to a transient operating point (22 minutes at tt), so the
-committed core keeps its old sizes for now (doc/failures.rst).
+`make crossed` ran every channel bench and each block's shortest bench at the nine crossed
+corners of corners/crossed.toml on the extracted core (doc/records/crossed.txt, 2026-12-21).
+There the jitter is at most 43.4 ps (fs, 1.08 V, 70 C), the input impedance at most 32.4 Ohm
+(33.3 Ohm with vdd at 1.05 V), eight pulses give 8 hits and the quiet window none, the 1 p.e.
+peak is 35.5 to 48.9 mV, `in` stays above -268 mV in a 511 keV pulse, start-up settles within
+7.9 us without a hit, and the regulation loop, the servo and the discriminator's clamp loop
+keep at least 55.2, 58.2 and 49.9 degrees. The DAC, the bias tree and the discriminator alone
+(one hit from a slow crossing at every corner) hold there. The release gap at code 2, from the
+resting `vt` up to the release level, shrinks to 0.12 mV at sf, 1.08 V, 70 C (2.4 mV at ff,
+1.08 V, 70 C). The 320 pF jitter reads 174.7 to 262.4 ps, over 200 ps at five of the nine.
+
+In that run the two-pulse bench still let its step grow between the pulses, and it stalled with
+"timestep too small" at ss, 1.08 V, 70 C with bcs passives after giving two hits at both codes
+at the other eight corners. Its step is limited to 5 ns throughout again, and with that limit
+`make crossed CROSSED_CHANNEL_BENCHES=two_pulse CROSSED_BLOCK_BENCHES=
+CROSSED_RECORD=doc/records/crossed_two_pulse.txt` gave two hits at codes 2 and 3 at all nine
+corners.
+
+Still open, as signoff/pending lists them:
+
+- the stretch row jitter_320p;
+- sign-off's label of the channel rows (a 'tool:' row);
+- a rest hysteresis under two sigmas of the comparator-input noise, with which a slow noisy
+  crossing refired the one-shot in the design review's run;
+- code 2 under mismatch, where 5 of 30 samples at sf, 1.08 V, 70 C did not give exactly two
+  hits in a recorded run, while code 3 held in all 60 samples of the CI run;
+- the scan deck's co-simulated logic, which can lose clock edges, and once lost an injection,
+  on a long analog step.
 
 ## Set-up
 
