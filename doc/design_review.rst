@@ -275,7 +275,8 @@ gave two hits at the four locked and ten crossed corners, so the release at low 
        record held three of the benches it named, the datasheet gave a mismatch result that
        the hot-corner configuration no longer showed, and CI took 2430 s.
      - medium
-     - ``make crossed`` was run to its end and every record that a document cites was rerun,
+     - ``make crossed`` was run to its end and every record that a document cites was rerun
+       except ``make large_pulses``, whose 511 keV transient had not finished in this round,
        and the README, the datasheet and this table were corrected from those runs. The
        benches keep their fine steps only where the channel moves, a search step ends at its
        hit, and ``make test`` runs the three configurations at once.
