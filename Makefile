@@ -23,7 +23,8 @@ sim: build
 
 # Every configuration in signoff/ runs whole, all at once. The others run at a lower priority
 # than the channel's, so they take the cores that its last long runs and its planted faults
-# leave idle. Each one's output is printed when all have ended. A failing one does not stop
+# leave idle. At nice 10 a hot-corner pulse train waited 28 minutes for its 6 minutes of CPU,
+# close to sign-off's 30-minute limit for one run, so they run at nice 5. Each one's output is printed when all have ended. A failing one does not stop
 # the others, and the target fails if any did. Sign-off's table calls the channel rows
 # schematic while any block is, so the jitter and zin decks are checked here for the extracted
 # core. Sign-off only notes an operating point that fell back to a transient one, so the
@@ -32,7 +33,7 @@ test: build unit
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  priority=10; test $$config = $(CONFIG) && priority=0; \
+	  priority=5; test $$config = $(CONFIG) && priority=0; \
 	  { nice -n $$priority signoff run $$config; echo $$? > build/logs/$$name.status; } > build/logs/$$name.log 2>&1 & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
@@ -88,15 +89,18 @@ plots: build core-png
 
 # CROSSED CORNERS
 # Every channel bench and each block's shortest bench at the corners that
-# corners/crossed.toml adds to the locked four. Not part of CI. Each bench is a
-# signoff sim of its own, so the record holds every bench's figures and failures,
-# and the target fails at the end if any did. A bench joins the record by its name
-# in one of the two lists.
+# corners/crossed.toml adds to the locked four, then the large setting's benches.
+# Not part of CI. Each bench is a signoff sim of its own, so the record holds every
+# bench's figures and failures, and the target fails at the end if any did. A bench
+# joins the record by its name in one of the lists, a large-setting run as
+# BENCH:PARAMETER=VALUE[,PARAMETER=VALUE].
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_bcs,ff_cold_wcs
 CROSSED_CHANNEL_BENCHES := jitter zin pulse_train peak input_clamp two_pulse startup stability stability_disc
 CROSSED_BLOCK_BENCHES := injcal thdac_block disc_block disc_release bias_block
 CROSSED_BENCHES := $(CROSSED_CHANNEL_BENCHES) $(CROSSED_BLOCK_BENCHES)
+CROSSED_LARGE_RUNS := jitter:csipm=320p stability:large=1 zin:large=1 setting_change:csipm=320p \
+	pulse_train:csipm=320p,large=1,own_code=1
 CROSSED_OUT ?= build/signoff/crossed
 CROSSED_RECORD ?= doc/records/crossed.txt
 CROSSED_CORES ?= 3
@@ -105,10 +109,14 @@ CROSSED_CORES ?= 3
 
 crossed: build
 	@mkdir -p $(dir $(CROSSED_RECORD))
-	@( echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) BENCH --corner $(CROSSED_CORNERS) --samples 0, for each of $(CROSSED_BENCHES)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
+	@( echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) BENCH --corner $(CROSSED_CORNERS) --samples 0, for each of $(CROSSED_BENCHES), and with --at for $(CROSSED_LARGE_RUNS)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
 	  status=0; \
 	  for bench in $(CROSSED_BENCHES); do \
 	    signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT)/$$bench || { echo "$$bench: signoff sim exited with $$?"; status=1; }; \
+	  done; \
+	  for run in $(CROSSED_LARGE_RUNS); do \
+	    bench=$${run%%:*}; setting=$$(echo $${run#*:} | sed 's/,/ --at /g'); \
+	    signoff sim $(CROSSED_CONFIG) $$bench --at $$setting --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT)/$$bench-large || { echo "$$bench --at $$setting: signoff sim exited with $$?"; status=1; }; \
 	  done; exit $$status ) > $(CROSSED_RECORD) 2>&1; status=$$?; cat $(CROSSED_RECORD); exit $$status
 
 # LAYOUT

@@ -12,7 +12,7 @@ vsupply vdd 0 {vdd}
 irefsrc vdd iref 10u
 
 * CHANNEL
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
+xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 large channel
 
 * IDLE SIPM AND PAD
 xsipm in sipm_bias sipm_fire sipm csipm=35p
@@ -31,7 +31,7 @@ xtp tp tplevel level={VTP_1PE}
 
 * TESTER CONTROLS
 vreset reset_a 0 pwl(0 0 105n 0 105.2n {vdd})
-vtest test_a 0 pwl(0 0 8.505u 0 8.5052u {vdd})
+vtest test_a 0 pwl(0 0 14.505u 0 14.5052u {vdd})
 
 abridge_in [reset_a test_a] [rst_n test_en] to_logic
 abridge_hit [hit] [hit_logic] to_logic
@@ -53,21 +53,23 @@ atie_low zero tie_low
 .model tie_low d_pulldown(load=0)
 
 * SCAN LOGIC
-* no threshold write, n_inject 8, codes 5 to 15 in steps of 5
+* no threshold write and the default setting, n_inject 8, codes 5 to 15 in steps of 5
 alogic [clk rst_n test_en zero
 + zero zero zero zero zero zero
-+ zero one zero zero zero
++ zero
++ one zero zero zero
 + zero zero zero one zero one
 + zero zero one one one one
 + one zero one
 + hit_logic]
-+ [c5 c4 c3 c2 c1 c0 inject_logic done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0] scan_logic
++ [c5 c4 c3 c2 c1 c0 large_logic inject_logic done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0]
++ scan_logic
 .model scan_logic d_cosim(simulation="$ROOT/build/cosim/scan_cosim.so" delay=300p)
 
 * LOGIC DRIVERS
 * 1 kOhm stands for the output of a small standard cell
-abridge_drive [c5 c4 c3 c2 c1 c0 inject_logic]
-+ [code5_d code4_d code3_d code2_d code1_d code0_d inject_d] to_channel
+abridge_drive [c5 c4 c3 c2 c1 c0 large_logic inject_logic]
++ [code5_d code4_d code3_d code2_d code1_d code0_d large_d inject_d] to_channel
 .model to_channel dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f
 + t_rise=200p t_fall=200p)
 rdrive5 code5_d code5 1k
@@ -76,6 +78,7 @@ rdrive3 code3_d code3 1k
 rdrive2 code2_d code2 1k
 rdrive1 code1_d code1 1k
 rdrive0 code0_d code0 1k
+rdrive_large large_d large 1k
 rdrive_inject inject_d inject 1k
 
 * READBACK
@@ -88,11 +91,12 @@ abridge_out [c5 c4 c3 c2 c1 c0 done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0]
 .control
 save in inject c5_a c4_a c3_a c2_a c1_a c0_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
 + n4_a n3_a n2_a n1_a n0_a
-let end_time = 40u - 1n
+let end_time = 46u - 1n
 
 * SCAN
-* The run starts from the unpowered channel (uic) and the scan waits 8 us for the bias to
-* settle. At ff_cold the mixed-signal operating point fell back to a transient one on every
+* The run starts from the unpowered channel (uic) and the scan starts at 14.5 us, once the
+* channel has settled. With the scan at 8.5 us the first two injections at ss_cold came while
+* in and out were still rising and gave no hit or a small one. At ff_cold the mixed-signal operating point fell back to a transient one on every
 * analog-digital pass and never converged.
 * Each injection keeps the 500 ps step in two windows. The first runs 100 ns from the rise
 * of inject, over the injected charge, the hit and the one-shot, which has rearmed by about
@@ -102,7 +106,7 @@ let end_time = 40u - 1n
 * limit is read again at each resume.
 set nostepsizelimit
 stop when v(inject) > 0.3
-tran 500p 40u uic
+tran 500p 46u uic
 while time[length(time) - 1] lt end_time
   * charge, hit and one-shot
   let fine_until = time[length(time) - 1] + 100n
@@ -137,7 +141,7 @@ while time[length(time) - 1] lt end_time
   end
 end
 
-meas tran in_min_start min v(in) from=0 to=8.5u
+meas tran in_min_start min v(in) from=0 to=14.5u
 let in_min_start_mv = 1e3 * in_min_start
 
 let code_value = 32*c5_a + 16*c4_a + 8*c3_a + 4*c2_a + 2*c1_a + c0_a
@@ -145,8 +149,8 @@ let result_value = 32*r5_a + 16*r4_a + 8*r3_a + 4*r2_a + 2*r1_a + r0_a
 let count_value = 16*n4_a + 8*n3_a + 4*n2_a + 2*n1_a + n0_a
 
 * COUNTS AS EACH CODE FINISHES
-meas tran end_code5 when code_value=7.5 rise=1 td=9u
-meas tran end_code10 when code_value=12.5 rise=1 td=9u
+meas tran end_code5 when code_value=7.5 rise=1 td=15u
+meas tran end_code10 when code_value=12.5 rise=1 td=15u
 meas tran end_scan when done_a=0.5 rise=1
 * Between injections one step can span a readback bridge's 200 ps edge, which puts the
 * crossing up to a step (at most 800 ns) early. Each readback is sampled 1 us after its

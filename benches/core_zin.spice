@@ -28,7 +28,7 @@ xcs vdd vfb vdd vdd sg13_lv_pmos w=10u l=10u m=4
 
 * CORE
 * sense joined to in, as the channel joins them at the pad
-xcore in in vfb out vt vdd 0 nbias pb1 nbias core
+xcore in in vfb out vt vdd 0 nbias pb1 nbias 0 core
 xcin in 0 cap_cmim w=26u l=26u
 itest 0 in dc 0 ac 1
 

@@ -38,26 +38,27 @@ ahit [live stuck] hit gate_or
 + rise_delay=200p fall_delay=200p t_load=0 clk_load=0 set_load=0 reset_load=0)
 
 * SCAN LOGIC
-* thr_code 9, n_inject 8, codes 5 to 15 in steps of 5
+* thr_code 9 with thr_large 1, n_inject 8, codes 5 to 15 in steps of 5
 alogic [clk rst_n test_en thr_load
 + zero zero one zero zero one
-+ zero one zero zero zero
++ one
++ one zero zero zero
 + zero zero zero one zero one
 + zero zero one one one one
 + one zero one
 + hit]
-+ [c5 c4 c3 c2 c1 c0 inject done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0] scan_logic
++ [c5 c4 c3 c2 c1 c0 large inject done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0] scan_logic
 .model scan_logic d_cosim(simulation="$ROOT/build/cosim/scan_cosim.so" delay=300p)
 
 * READBACK
-abridge_out [c5 c4 c3 c2 c1 c0 inject done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0]
-+ [c5_a c4_a c3_a c2_a c1_a c0_a inject_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
+abridge_out [c5 c4 c3 c2 c1 c0 large inject done valid r5 r4 r3 r2 r1 r0 n4 n3 n2 n1 n0]
++ [c5_a c4_a c3_a c2_a c1_a c0_a large_a inject_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
 + n4_a n3_a n2_a n1_a n0_a] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f
 + t_rise=200p t_fall=200p)
 
 .control
-save c5_a c4_a c3_a c2_a c1_a c0_a inject_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
+save c5_a c4_a c3_a c2_a c1_a c0_a large_a inject_a done_a valid_a r5_a r4_a r3_a r2_a r1_a r0_a
 + n4_a n3_a n2_a n1_a n0_a
 tran 1n 100u
 
@@ -70,6 +71,7 @@ meas tran code_reset find code_value at=300n
 meas tran code_written find code_value at=900n
 meas tran code_after_exit find code_value at=33u
 meas tran code_at_end find code_value at=99.5u
+meas tran large_written find large_a at=900n
 
 * COUNTS AS EACH CODE FINISHES
 meas tran end_code5 when code_value=7.5 rise=1 td=2u

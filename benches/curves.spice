@@ -35,8 +35,8 @@ itest 0 in2 dc 0 ac 1
 
 * REGULATION LOOP, 35 PF SIPM
 * opened at sense, so the frontend takes the tester's pins without the channel
-xpins3 tp3 inject3 code5 code4 code3 code2 code1 code0 iref3 0 vdd tester_pins
-xloop in3 sense3 vfb3 vfb3 tp3 inject3 code5 code4 code3 code2 code1 code0 hit3 iref3 vdd 0 frontend
+xpins3 tp3 inject3 code5 code4 code3 code2 code1 code0 iref3 0 vdd large3 tester_pins
+xloop in3 sense3 vfb3 vfb3 tp3 inject3 code5 code4 code3 code2 code1 code0 hit3 iref3 vdd 0 large3 frontend
 xpad3 in3 vdd 0 inpad
 xsipm3 in3 0 idle sipm csipm=35p
 vprobe sense3 in3 dc 0 ac 0

@@ -25,12 +25,15 @@ rtp drive tp 50
 .ends tplevel
 
 * TESTER PINS
-* iref, the code word, the tp level and the inject line's 100 Ohm for one channel. Decks
-* that open a loop inside the channel wire these pins to frontend or frontend_open.
-.subckt tester_pins tp inject code5 code4 code3 code2 code1 code0 iref inject_drive vdd
-+ code=5 tp_level=25m supply={vdd}
+* iref, the code word, the large-SiPM setting bit, the tp level and the inject line's 100 Ohm
+* for one channel. Decks that open a loop inside the channel wire these pins to frontend or
+* frontend_open.
+.subckt tester_pins tp inject code5 code4 code3 code2 code1 code0 iref inject_drive vdd large
++ code=5 tp_level=25m supply={vdd} large_bit=0
 iref vdd iref 10u
 xcode code5 code4 code3 code2 code1 code0 codeword level={supply} code={code}
+vlarge large_drive 0 {supply * large_bit}
+rlarge large_drive large 1k
 xtp tp tplevel level={tp_level}
 rinject inject_drive inject 100
 .ends tester_pins
@@ -38,9 +41,9 @@ rinject inject_drive inject 100
 * TESTER
 * The channel and its input pad on the tester's pins. inject_drive is the tester's inject
 * source ahead of the 100 Ohm. Decks that inject nothing tie it to 0.
-.subckt tester in hit inject_drive vdd code=5 tp_level=25m supply={vdd}
-xpins tp inject code5 code4 code3 code2 code1 code0 iref inject_drive vdd tester_pins
-+ code={code} tp_level={tp_level} supply={supply}
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
+.subckt tester in hit inject_drive vdd code=5 tp_level=25m supply={vdd} large_bit=0
+xpins tp inject code5 code4 code3 code2 code1 code0 iref inject_drive vdd large tester_pins
++ code={code} tp_level={tp_level} supply={supply} large_bit={large_bit}
+xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 large channel
 xpad in vdd 0 inpad
 .ends tester

@@ -3,10 +3,12 @@ lewrgc jitter for 1 p.e., integrated noise at vt over the slew at threshold
 .include benches/sipm.spice
 .include benches/fixture.spice
 .param csipm=35p
+* The setting: -1 takes the one made for the SiPM, large for the 320 pF array; 0 or 1 forces it.
+.param large=-1
 .csparam large_sipm={csipm > 100p ? 1 : 0}
 
 vdd vdd 0 {vdd}
-xtester in hit 0 vdd tester
+xtester in hit 0 vdd tester large_bit={large < 0 ? (csipm > 100p ? 1 : 0) : large}
 xsipm in 0 fire sipm csipm={csipm}
 * 200 fC avalanche at 100 ns
 vfire fire 0 dc 0 ac 1 pwl(0 0 100n 0 100.05n 2 100.1n 2 100.15n 0)
@@ -23,12 +25,12 @@ set noise_uv = "$&noise_total_uv"
 save v(xtester.xchannel.xfrontend.vt) v(xtester.xchannel.xfrontend.vth) v(hit)
 
 * PULSE
-* Steps may grow while the channel sits at rest, and keep to 10 ps from 5 ns before the
+* Steps may grow while the channel sits at rest, and keep to 20 ps from 5 ns before the
 * avalanche until 50 ns after it, past the peak with either SiPM. ngspice reads the step
 * limit again at each resume.
 set nostepsizelimit
 stop when time > 95n
-tran 10p 250n
+tran 20p 250n
 unset nostepsizelimit
 delete all
 stop when time > 150n

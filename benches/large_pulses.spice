@@ -17,6 +17,11 @@ vfire fire 0 pwl(0 0
 * 4000 p.e. (800 pC) with a 40 ns decay, drawn from the cathode by the whole array
 ilyso in 0 exp(0 20m 3500n 1n 3501n 40n)
 
+* ONE-SHOT AT REST
+* The operating point can hold the one-shot's width timer at its unstable balance, and the
+* first disturbance then fires it. The transient starts armed instead, as after power-up.
+.ic v(xtester.xchannel.xfrontend.xdisc.xopen.width)={vdd}
+
 .control
 save v(in) v(hit) v(xtester.xchannel.xfrontend.out)
 tran 20p 5.3u

@@ -10,7 +10,7 @@ module logic_tb;
   // CASE LIMITS
   // At its typical defaults the model puts the 50 % point of a 1 p.e. injection at code 8.6.
   // The injection at the default tp peaks at 37.7 mV over vt's rest, where the DAC's zero
-  // sits, and the discriminator needs 5.7 mV over its trip on a pulse this short, at 3.795 mV
+  // sits, and the discriminator needs 5.6 mV over its trip on a pulse this short, at 3.795 mV
   // a code. Code 8 fires and the scan reports 9. The band allows one code either way for the
   // noise of each injection and for the model's parameters.
   localparam int NOMINAL_LOWEST = 8;
@@ -30,6 +30,7 @@ module logic_tb;
   logic       test_en = 1'b0;
   logic       thr_load = 1'b0;
   logic [5:0] thr_code = 6'd0;
+  logic       thr_large = 1'b0;
   logic [4:0] n_inject = 5'd8;
   logic [5:0] code_start = 6'd0;
   logic [5:0] code_stop = 6'd63;
@@ -41,7 +42,7 @@ module logic_tb;
 
   logic [5:0] code, result;
   logic [4:0] count;
-  logic       inject, done, valid;
+  logic       large_setting, inject, done, valid;
   logic       model_inject, model_hit, hit;
   logic       pattern_hit = 1'b0;
 
@@ -56,13 +57,15 @@ module logic_tb;
   // The model is injected only while it is the source, as each injection costs it a transient.
   assign model_inject = inject & (source == LIVE);
 
-  channel_model #(.SEED(1)) model (.code(code), .inject(model_inject), .hit(model_hit));
+  channel_model #(.SEED(1)) model (
+      .code(code), .inject(model_inject), .\large (large_setting), .hit(model_hit)
+  );
 
   scan dut (
       .clk(clk), .rst_n(rst_n), .test_en(test_en), .thr_load(thr_load), .thr_code(thr_code),
-      .n_inject(n_inject), .code_start(code_start), .code_stop(code_stop), .code_step(code_step),
-      .hit(hit), .code(code), .inject(inject), .done(done), .result(result), .valid(valid),
-      .count(count)
+      .thr_large(thr_large), .n_inject(n_inject), .code_start(code_start), .code_stop(code_stop),
+      .code_step(code_step), .hit(hit), .code(code), .\large (large_setting), .inject(inject),
+      .done(done), .result(result), .valid(valid), .count(count)
   );
 
   // OFFSET LANES
@@ -72,24 +75,30 @@ module logic_tb;
   logic [5:0] offset_stop = 6'd31;
   logic [5:0] code_high, code_low, result_high, result_low;
   logic [4:0] count_high, count_low;
-  logic       inject_high, inject_low, done_high, done_low, valid_high, valid_low;
-  logic       hit_high, hit_low;
+  logic       large_high, large_low, inject_high, inject_low;
+  logic       done_high, done_low, valid_high, valid_low, hit_high, hit_low;
 
-  channel_model #(.SEED(1)) model_high (.code(code_high), .inject(inject_high), .hit(hit_high));
-  channel_model #(.SEED(1)) model_low (.code(code_low), .inject(inject_low), .hit(hit_low));
+  channel_model #(.SEED(1)) model_high (
+      .code(code_high), .inject(inject_high), .\large (large_high), .hit(hit_high)
+  );
+  channel_model #(.SEED(1)) model_low (
+      .code(code_low), .inject(inject_low), .\large (large_low), .hit(hit_low)
+  );
 
   scan dut_high (
       .clk(clk), .rst_n(rst_n), .test_en(offset_test_en), .thr_load(thr_load), .thr_code(thr_code),
-      .n_inject(n_inject), .code_start(code_start), .code_stop(offset_stop), .code_step(code_step),
-      .hit(hit_high), .code(code_high), .inject(inject_high), .done(done_high),
-      .result(result_high), .valid(valid_high), .count(count_high)
+      .thr_large(thr_large), .n_inject(n_inject), .code_start(code_start), .code_stop(offset_stop),
+      .code_step(code_step), .hit(hit_high), .code(code_high), .\large (large_high),
+      .inject(inject_high), .done(done_high), .result(result_high), .valid(valid_high),
+      .count(count_high)
   );
 
   scan dut_low (
       .clk(clk), .rst_n(rst_n), .test_en(offset_test_en), .thr_load(thr_load), .thr_code(thr_code),
-      .n_inject(n_inject), .code_start(code_start), .code_stop(offset_stop), .code_step(code_step),
-      .hit(hit_low), .code(code_low), .inject(inject_low), .done(done_low),
-      .result(result_low), .valid(valid_low), .count(count_low)
+      .thr_large(thr_large), .n_inject(n_inject), .code_start(code_start), .code_stop(offset_stop),
+      .code_step(code_step), .hit(hit_low), .code(code_low), .\large (large_low),
+      .inject(inject_low), .done(done_low), .result(result_low), .valid(valid_low),
+      .count(count_low)
   );
 
   // PATTERN CHANNEL
@@ -119,6 +128,7 @@ module logic_tb;
   int visits;
   int inject_rises;
   int valid_rises;
+  int large_changes = 0;
   real settle_min, settle_max, spacing_min, spacing_max, width_min, width_max;
 
   real code_changed_at, inject_rose_at;
@@ -144,6 +154,8 @@ module logic_tb;
   end
 
   always @(posedge valid) valid_rises += 1;
+
+  always @(large_setting) large_changes += 1;
 
   always @(negedge inject) widen(width_min, width_max, $realtime - inject_rose_at);
 
@@ -223,6 +235,14 @@ module logic_tb;
 
   task automatic write_threshold(input int value);
     thr_code = value;
+    thr_load = 1'b1;
+    clocks(1);
+    thr_load = 1'b0;
+  endtask
+
+  // thr_code keeps the last threshold written, so the threshold is written again with it.
+  task automatic write_large(input bit setting);
+    thr_large = setting;
     thr_load = 1'b1;
     clocks(1);
     thr_load = 1'b0;
@@ -361,6 +381,7 @@ module logic_tb;
   // CASES
   real peak_pe_v, lsb_v, codes_per_pe;
   int nominal, rises_before, threshold, left;
+  int changes_before;
   bit found;
   int want;
   real abort_at;
@@ -387,6 +408,7 @@ module logic_tb;
     check(code === 6'd5, $sformatf("code %0d", code));
     check(inject === 1'b0 && done === 1'b0 && valid === 1'b0, "inject, done or valid not low");
     check(count === 5'd0 && result === 6'd0, "count or result not zero");
+    check(large_setting === 1'b0 && model.\large === 1'b0, "large not low at the model");
     check(dut.state == IDLE, $sformatf("state %0d", dut.state));
     close_case("reset_state: code 5, outputs low, idle");
 
@@ -670,6 +692,81 @@ module logic_tb;
     check(code === threshold, $sformatf("code %0d after the second write", code));
     close_case("threshold_in_scan: a write during a scan leaves the scan code and lands after it");
 
+    // LARGE SETTING
+    // thr_large reaches every lane, and the main lane's model reads large.
+    write_large(1'b1);
+    check(large_setting === 1'b1 && model.\large === 1'b1,
+          $sformatf("large %b at the model", model.\large ));
+    check(large_high === 1'b1 && large_low === 1'b1, "large low in an offset lane");
+    check(code === threshold, $sformatf("code %0d, not the threshold %0d", code, threshold));
+    close_case("large_write: thr_large 1 reaches the model's large port in one clock, code holds");
+
+    thr_large = 1'b0;
+    thr_code = 6'd34;
+    clocks(20);
+    check(large_setting === 1'b1, "large followed thr_large without thr_load");
+    check(code === threshold, $sformatf("code %0d followed thr_code without thr_load", code));
+    thr_code = threshold;
+    thr_large = 1'b1;
+    close_case("large_no_load: thr_large and thr_code change without thr_load, large and code hold");
+
+    changes_before = large_changes;
+    write_threshold(14);
+    check(code === 6'd14, $sformatf("code %0d, not 14", code));
+    check(large_setting === 1'b1 && model.\large === 1'b1, "large low after the first write");
+    write_threshold(threshold);
+    check(code === threshold, $sformatf("code %0d after the second write", code));
+    check(large_setting === 1'b1 && large_changes == changes_before, "large changed");
+    close_case("large_threshold_write: thr_code 14, then 9, with thr_large at 1, large stays high");
+
+    clear_records();
+    set_scan(20, 22, 1, 8);
+    pattern_hits = '{8, 0, 0};
+    set_pattern(20, 1);
+    changes_before = large_changes;
+    run_scan(40.0);
+    check_visits(20, 1, 3);
+    check_result(1'b1, 21);
+    leave_test_mode();
+    check_left(threshold);
+    check(large_setting === 1'b1 && model.\large === 1'b1, "large low after the scan");
+    check(large_changes == changes_before,
+          $sformatf("large changed %0d times", large_changes - changes_before));
+    close_case("large_scan_high: a whole scan, test_en high then low, leaves large high");
+
+    write_large(1'b0);
+    check(large_setting === 1'b0 && model.\large === 1'b0,
+          $sformatf("large %b at the model", model.\large ));
+    check(large_high === 1'b0 && large_low === 1'b0, "large high in an offset lane");
+    check(code === threshold, $sformatf("code %0d, not the threshold %0d", code, threshold));
+    close_case("large_clear: thr_large 0 clears large in one clock, code holds");
+
+    clear_records();
+    changes_before = large_changes;
+    run_scan(40.0);
+    check_visits(20, 1, 3);
+    check_result(1'b1, 21);
+    leave_test_mode();
+    check_left(threshold);
+    check(large_setting === 1'b0 && large_changes == changes_before, "large changed");
+    close_case("large_scan_low: a whole scan, test_en high then low, leaves large low");
+
+    write_large(1'b1);
+    check(large_setting === 1'b1, "large low before the reset");
+    rst_n = 1'b0;
+    #1;
+    check(large_setting === 1'b0 && model.\large === 1'b0, "large high in reset");
+    check(code === 6'd5, $sformatf("code %0d in reset", code));
+    clocks(3);
+    rst_n = 1'b1;
+    clocks(3);
+    check(large_setting === 1'b0 && model.\large === 1'b0, "large high after the release");
+    check_left(5);
+    thr_large = 1'b0;
+    write_threshold(threshold);
+    check(large_setting === 1'b0, "large high after the threshold write");
+    close_case("large_reset: reset clears large at once, and it stays low after the release");
+
     // LEAVING TEST MODE
     // test_en passes two flops, so the scan answers on the third clock edge after it falls.
     clear_records();
@@ -814,20 +911,20 @@ module logic_reset;
   logic       clk = 1'bx;
   logic       clock_on = 1'b0;
   logic       rst_n = 1'bx;
-  logic       test_en, thr_load, hit;
+  logic       test_en, thr_load, thr_large, hit;
   logic [5:0] thr_code, code_start, code_stop, code_step;
   logic [4:0] n_inject;
   logic [5:0] code, result;
   logic [4:0] count;
-  logic       inject, done, valid;
+  logic       large_setting, inject, done, valid;
 
   always #10 if (clock_on) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
 
   scan dut (
       .clk(clk), .rst_n(rst_n), .test_en(test_en), .thr_load(thr_load), .thr_code(thr_code),
-      .n_inject(n_inject), .code_start(code_start), .code_stop(code_stop), .code_step(code_step),
-      .hit(hit), .code(code), .inject(inject), .done(done), .result(result), .valid(valid),
-      .count(count)
+      .thr_large(thr_large), .n_inject(n_inject), .code_start(code_start), .code_stop(code_stop),
+      .code_step(code_step), .hit(hit), .code(code), .\large (large_setting), .inject(inject),
+      .done(done), .result(result), .valid(valid), .count(count)
   );
 
   int unknowns = 0;
@@ -838,6 +935,7 @@ module logic_reset;
     names = "";
     here = 0;
     if ($isunknown(code)) begin here += 1; names = {names, " code"}; end
+    if ($isunknown(large_setting)) begin here += 1; names = {names, " large"}; end
     if ($isunknown(inject)) begin here += 1; names = {names, " inject"}; end
     if ($isunknown(done)) begin here += 1; names = {names, " done"}; end
     if ($isunknown(result)) begin here += 1; names = {names, " result"}; end
@@ -852,6 +950,7 @@ module logic_reset;
     test_en = test_mode;
     thr_load = 1'b0;
     thr_code = 6'd9;
+    thr_large = 1'b0;
     n_inject = 5'd8;
     code_start = 6'd0;
     code_stop = 6'd63;
@@ -863,6 +962,7 @@ module logic_reset;
     test_en = 1'bx;
     thr_load = 1'bx;
     thr_code = 'x;
+    thr_large = 1'bx;
     n_inject = 'x;
     code_start = 'x;
     code_stop = 'x;

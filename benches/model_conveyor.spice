@@ -1,16 +1,24 @@
 * Conveyor and TIA on their own, for the channel model. scripts/model_scan.py includes this
-* after the corner's header and cells and sets threshold; the core is the drawn one where the
-* run has it. The blocks are joined here as the channel joins them, each with its next stage.
+* after the corner's header and cells and sets threshold, and for the large-SiPM setting large
+* and csipm after it. The core is the drawn one where the run has it. The blocks are joined
+* here as the channel joins them, each with its next stage.
 
 .include benches/sipm.spice
+.param large=0
+.param csipm=35p
 
 vdd vdd 0 {vdd}
+
+* SETTING
+* The register's bit through 1 kOhm, as in the tester's pins
+vlarge large_drive 0 {vdd * large}
+rlarge large_drive large 1k
 
 * CONVEYOR AND TIA, SIPM REMOVED
 * Test currents into in (input admittance, regulator gain) and out of out (transimpedance)
 iref vdd iref 10u
 xbias iref nb1 pb1 nb2 nbs pb3 nb3 pb4 vdd 0 bias
-xcore in in vfb out vt vdd 0 nb1 pb1 nb2 core
+xcore in in vfb out vt vdd 0 nb1 pb1 nb2 large core
 xservo out vfb vdd 0 nbs servo
 xinjector in tp inject vdd 0 injector
 xpad in vdd 0 inpad
@@ -25,14 +33,14 @@ rth vth_drive vth 20k
 cth vth 0 1p
 cw_vt vt 0 20f
 
-* THE SAME WITH THE 35 PF SIPM AND THE DAC AT CODE 5, FOR NOISE
+* THE SAME WITH THE SIPM AND THE DAC AT CODE 5, FOR NOISE
 iref_n vdd iref_n 10u
 xbias_n iref_n nb1_n pb1_n nb2_n nbs_n pb3_n nb3_n pb4_n vdd 0 bias
-xcore_n in_n in_n vfb_n out_n vt_n vdd 0 nb1_n pb1_n nb2_n core
+xcore_n in_n in_n vfb_n out_n vt_n vdd 0 nb1_n pb1_n nb2_n large core
 xservo_n out_n vfb_n vdd 0 nbs_n servo
 xinjector_n in_n tp inject vdd 0 injector
 xpad_n in_n vdd 0 inpad
-xsipm_n in_n 0 idle sipm csipm=35p
+xsipm_n in_n 0 idle sipm csipm={csipm}
 vidle idle 0 dc 0 ac 1
 xdisc_n vt_n vth_n hit_n vdd 0 pb4_n disc
 cw_vt_n vt_n 0 20f

@@ -3,8 +3,11 @@ lewrgc channel power, idle at code 5
 .include benches/sipm.spice
 .include benches/fixture.spice
 
+* 1 for the large-SiPM setting
+.param large=0
+
 vdd vdd 0 {vdd}
-xtester in hit 0 vdd tester
+xtester in hit 0 vdd tester large_bit={large}
 vidle fire 0 0
 xsipm in 0 fire sipm csipm=35p
 

@@ -1,4 +1,4 @@
-lewrgc pulse train, eight 1 p.e. pulses at 600 kHz and 2 us without input, code 5
+lewrgc pulse train, eight 1 p.e. pulses at 600 kHz and 2 us without input
 .include spice/channel.spice
 .include benches/sipm.spice
 .include benches/fixture.spice
@@ -8,6 +8,13 @@ lewrgc pulse train, eight 1 p.e. pulses at 600 kHz and 2 us without input, code 
 .param first=1u period={1/600k} half_window=100n
 .param quiet_start={first + 7*period + 500n} quiet_stop={quiet_start + 2u}
 .param noise_step=1n noise_level=0
+
+* SIPM, SETTING AND CODE
+* With own_code set, the train runs at the code nearest half the 1 p.e. peak, from a noiseless
+* first pulse at code 5, as the large setting with the 320 pF array does.
+.param csipm=35p large=0 code=5 own_code=0
+.csparam own_code={own_code}
+.csparam code={code}
 .csparam first={first}
 .csparam period={period}
 .csparam half_window={half_window}
@@ -17,8 +24,8 @@ lewrgc pulse train, eight 1 p.e. pulses at 600 kHz and 2 us without input, code 
 .csparam half_supply={vdd/2}
 
 vdd vdd 0 {vdd}
-xtester in hit 0 vdd tester
-xsipm in 0 fire sipm csipm=35p
+xtester in hit 0 vdd tester large_bit={large} code={code}
+xsipm in 0 fire sipm csipm={csipm}
 
 * PULSES
 * 200 fC avalanches, 50 ps edges and top
@@ -52,11 +59,38 @@ vnoise9 noise8 noise9 dc 0 trrandom(2 {noise_step} {quiet_start} {noise_level} 0
 * 1 uA per V into vt
 gnoise 0 xtester.xchannel.xfrontend.vt noise9 0 1u
 
+* ONE-SHOT AT REST
+* The operating point can hold the one-shot's width timer at its unstable balance, and the
+* first disturbance then fires it. The transient starts armed instead, as after power-up.
+.ic v(xtester.xchannel.xfrontend.xdisc.xopen.width)={vdd}
+
 .control
 * Vectors made before the first analysis stay visible in every later plot
 let noise_uv = 0
 let noise_current_na = 0
 let stop_time = 0
+let threshold_code = code
+
+* OWN CODE
+* The LSB is taken from code 5 over the rest, as in the jitter bench. The step is free until
+* 5 ns before the pulse.
+if own_code > 0
+  save xtester.xchannel.xfrontend.vt xtester.xchannel.xfrontend.vth
+  let pulse_end = first + 60n
+  let pulse_lead = first - 5n
+  set nostepsizelimit
+  stop when time > $&pulse_lead
+  tran 20p $&pulse_end
+  unset nostepsizelimit
+  delete all
+  resume
+  meas tran own_base find v(xtester.xchannel.xfrontend.vt) at=$&pulse_lead
+  meas tran own_vth5 find v(xtester.xchannel.xfrontend.vth) at=$&pulse_lead
+  meas tran own_peak max v(xtester.xchannel.xfrontend.vt) from=$&first to=$&pulse_end
+  let threshold_code = floor(0.5 * (own_peak - own_base) / ((own_vth5 - own_base) / 5) + 0.5)
+  alterparam code = $&threshold_code
+  reset
+end
 
 * NOISE AT THE COMPARATOR INPUT
 noise v(xtester.xchannel.xfrontend.vt, xtester.xchannel.xfrontend.vth) vnoise1 dec 20 10k 10g
@@ -112,6 +146,7 @@ meas tran difference_variance avg deviation from=$&noise_from to=$&quiet_stop
 let quiet_noise_uv = 1e6 * sqrt(difference_variance)
 
 echo "hits = $&hits"
+echo "threshold_code = $&threshold_code"
 echo "quiet_hits = $&quiet_hits"
 echo "noise_uv = $&noise_uv"
 echo "noise_current_na = $&noise_current_na"

@@ -13,11 +13,13 @@ lewrgc regulation loop and output servo, phase margins
 * series from in to sense, iprobe into in), and the servo between its output and the trim
 * gate.
 .param csipm=0
+* The setting bit: 0 default, 1 large-SiPM
+.param large=0
 
 vdd vdd 0 {vdd}
 vidle idle 0 0
-xpins tp inject code5 code4 code3 code2 code1 code0 iref 0 vdd tester_pins
-xch in sense vfb_core vfb_servo tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 frontend
+xpins tp inject code5 code4 code3 code2 code1 code0 iref 0 vdd large tester_pins large_bit={large}
+xch in sense vfb_core vfb_servo tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 large frontend
 xpad in vdd 0 inpad
 .if (csipm > 0)
 xsipm in 0 idle sipm csipm={csipm}

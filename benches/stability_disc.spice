@@ -22,8 +22,8 @@ xcell 0 0 cell_hit 0 0 0 disc
 * CHANNEL, 35 PF SIPM
 * At the higher codes the follower may sit at its current limit, where the clamp no
 * longer closes a loop and |T| stays below 1.
-xpins tp inject code5 code4 code3 code2 code1 code0 iref 0 vdd tester_pins code={code}
-xch in in vfb vfb drive gate tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0
+xpins tp inject code5 code4 code3 code2 code1 code0 iref 0 vdd large tester_pins code={code}
+xch in in vfb vfb drive gate tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 large
 + frontend_open
 xpad in vdd 0 inpad
 xsipm in 0 idle sipm csipm=35p

@@ -4,6 +4,8 @@ lewrgc start-up from a supply ramp, 0 to vdd in 10 us
 .include benches/fixture.spice
 
 .param ramp=10u settle_window=60u
+* 1 for the large-SiPM setting
+.param large=0
 .csparam ramp={ramp}
 .csparam stop={ramp + settle_window}
 .csparam half_supply={vdd/2}
@@ -21,11 +23,13 @@ rb3 0 code3 1k
 rb2 code_high code2 1k
 rb1 0 code1 1k
 rb0 code_high code0 1k
+vlarge_high large_high 0 pwl(0 0 {ramp} {vdd * large})
+rlarge large_high large 1k
 
 xtp tp tplevel
 vinject inject_drive 0 0
 rinject inject_drive inject 100
-xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 channel
+xchannel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd 0 large channel
 xpad in vdd 0 inpad
 vidle fire 0 0
 xsipm in 0 fire sipm csipm=35p

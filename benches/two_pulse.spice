@@ -25,6 +25,11 @@ vfire fire 0 pwl(
 + {first} 0 {first+50p} 2 {first+100p} 2 {first+150p} 0
 + {second} 0 {second+50p} 2 {second+100p} 2 {second+150p} 0)
 
+* ONE-SHOT AT REST
+* The operating point can hold the one-shot's width timer at its unstable balance, and the
+* first disturbance then fires it. The transient starts armed instead, as after power-up.
+.ic v(xtester.xchannel.xfrontend.xdisc.xopen.width)={vdd}
+
 .control
 * Vectors made before the first analysis stay visible in every later plot
 let hits_code2 = 0

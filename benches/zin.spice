@@ -3,8 +3,11 @@ lewrgc input impedance at 10 MHz, injector attached, SiPM removed
 .include benches/sipm.spice
 .include benches/fixture.spice
 
+* 1 for the large-SiPM setting
+.param large=0
+
 vdd vdd 0 {vdd}
-xtester in hit 0 vdd tester
+xtester in hit 0 vdd tester large_bit={large}
 itest 0 in dc 0 ac 1
 
 .control

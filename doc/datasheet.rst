@@ -45,13 +45,14 @@ in            analog     SiPM cathode; the anode goes to the SiPM bias
 tp            analog     test-charge level, referred to the channel's vss
 inject        input      test-charge strobe; a rising edge injects C_inj times the tp level
 code[5:0]     input      threshold DAC code, from the scan logic
+large         input      large-SiPM setting, from the logic's configuration register
 hit           output     discriminator output, high for about 30 ns per event
 iref          input      10 uA reference current into the bias block
 vdd, vss      supply     1.08 to 1.32 V
 ============  =========  ==========================================================================
 
-The scan logic (rtl/scan.sv) sits beside the channel on the same supply and drives ``code`` and
-``inject``.
+The scan logic (rtl/scan.sv) sits beside the channel on the same supply and drives ``code``,
+``large`` and ``inject``.
 
 Electrical characteristics
 --------------------------
@@ -454,7 +455,8 @@ come from the tester's registers.
 Signal         Bits   Function
 =============  =====  ==========================================================================
 thr_code       6      threshold code outside test mode, written by a ``thr_load`` strobe
-thr_load       1      writes ``thr_code`` into the threshold register; works with test_en low
+thr_large      1      large-SiPM setting, written with ``thr_code`` by the same strobe
+thr_load       1      writes ``thr_code`` and ``thr_large``; works with test_en low
 test_en        1      starts a scan when raised; dropping it ends the scan within three clocks
 n_inject       5      injections per code, 1 to 31; 0 ends the scan at once with valid low
 code_start     6      first code of the scan
@@ -466,6 +468,7 @@ code_step      6      code step; 0 is taken as 1
 Output         Bits   Function
 =============  =====  ==========================================================================
 code           6      DAC code; the scan code in test mode, the threshold register otherwise
+large          1      the large-SiPM setting to the channel; a scan leaves it as written
 inject         1      test-charge strobe, 300 ns high, 1 us apart
 done           1      the scan has ended
 result         6      first code at which fewer than half of the injections fired, after an
@@ -474,7 +477,8 @@ valid          1      ``result`` holds such a code
 count          5      hits of the last finished code
 =============  =====  ==========================================================================
 
-The threshold register resets to code 5 (0.5 p.e.). In test mode the logic waits 2 us after each
+The threshold register resets to code 5 (0.5 p.e.) and the setting to the default (``large``
+low). In test mode the logic waits 2 us after each
 code change, fires ``n_inject`` injections 1 us apart and counts the hits. A hit is captured by a
 flop clocked by ``hit`` and cleared between injections, and reaches the clock domain through a
 two-flop synchroniser. In the flow's constraints that flop has a clock of its own on ``hit``,

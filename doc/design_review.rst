@@ -282,3 +282,38 @@ gave two hits at the four locked and ten crossed corners, so the release at low 
        hit, and ``make test`` runs the three configurations at once.
      - doc/records/crossed.txt with a line for every bench it names; the CI run time printed
        by ``.ci/run``.
+
+Faults found while building the large-SiPM setting
+--------------------------------------------------
+
+The large bit doubles the regulator's current and gm2 for the 320 pF array. These cases came up
+on the schematic and the drawn core while the setting was built, and doc/failures.rst gives
+their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The second IB2, switched at its gate, moved about 0.9 pC on the filtered pb1 line at each
+       change of setting, and ``out`` and the servo took more than 30 us to settle.
+     - high
+     - The second IB2 stays on pb1 and is switched at its drain, and a capacitor from the
+       buffered bit puts back the charge that the switched drain moves.
+     - ``setting_settle`` and ``setting_quiet`` at every locked corner, and the
+       ``setting_change`` bench in ``make crossed``.
+   * - The switched devices loaded g1 and ``in`` in the default setting: the default loop's
+       crossover fell from 230 to 191 MHz and the 35 pF jitter rose by 8 %.
+     - medium
+     - The second M2 is switched at its source, so that it is cut off when off, and C12 went
+       from a 22 to an 18 um square.
+     - ``jitter``, ``stability_rcg`` and every other row of the default setting, unchanged.
+   * - The model scan's pulse test started the discriminator from an operating point at the
+       one-shot's unstable balance, and on the redrawn core the first step of the pulse fired it
+       2 mV under the pulse's top, so the test found no quiet threshold.
+     - medium
+     - The test fires the one-shot once on purpose, 180 ns before the pulse.
+     - ``scan_agreement`` and ``model_peak`` at every locked corner.

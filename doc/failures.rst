@@ -114,11 +114,64 @@ Jitter with the 320 pF SiPM
    noise at ``vt`` fell from 1389 to 939 uV and the jitter from 253 to 165 ps, while a
    noiseless input sink or load changed little. The regulator's input-referred noise is the
    IB2 noise current over gm2 plus M2's own, so M2 was doubled to 240 um (gm2 3.7 mS) and IB2
-   moved to L = 2 um at the same current, which lowers its gm. The row reads 200 ps at tt on the
-   schematic at unchanged power (0.506 mW). IB2 at 158 uA gave 192 ps but was not kept, because
-   it raised the power. On the extracted core the row reads 205 ps at tt in the CI run, so it
-   is still missed. A further halving at the same power needs IB2's noise current cut, which
-   the headroom of IB2 at 1.08 V (about 0.2 V across it at ss_cold) leaves little room for.
+   moved to L = 2 um at the same current, which lowers its gm. The row read 200 ps at tt on the
+   schematic at unchanged power (0.506 mW) and 205.7 ps on the extracted core in CI, still
+   missed. A further halving at the same power needs IB2's noise current cut, which the
+   headroom of IB2 at 1.08 V (about 0.2 V across it at ss_cold) leaves little room for, so the
+   large-SiPM setting below spends power on it.
+
+   Noise ranking. A copy of the 320 pF jitter deck at tt (schematic core) with a noise summary
+   point gave each device's share of the noise at the comparator input, ``vt`` less ``vth``,
+   1178 uV in all. The device totals that ngspice prints for the PSP devices are wrong, so each
+   share is the sum of that device's listed generators in quadrature:
+
+   =============================  ======  =====
+   device                         uV rms  share
+   =============================  ======  =====
+   M2                             781     44 %
+   IB2                            601     26 %
+   SiPM quench resistors          480     17 %
+   pb1 line capacitor (bias)      311     7 %
+   load                           149     1.6 %
+   R_T (two units)                187     2.6 %
+   M1                             125     1.1 %
+   TIA output mirror (five)       241     4.2 %
+   =============================  ======  =====
+
+   M2's share is its channel noise (654 uV) and its induced gate noise (417 uV). The pb1 line
+   capacitor is a 10 um long PMOS whose channel resistance is noisy at high frequency, and IB2
+   turns its noise into current. With the large setting on, the same ranking gave 1059 uV:
+   the quench resistors 536 uV (26 %), M2 489 and its twin 448 (39 % together), IB2 375 and
+   its twin 360 (24 %).
+
+Large setting: gm2 doubled with C12 as it was
+   Doubling IB2 and M2 by scaling them in an analysis copy gave 138 ps at tt with C12 doubled
+   too and 117 ps with C12 as it was, where the regulation loop without a SiPM kept 54 degrees.
+   C12 was left alone in the large setting.
+
+Large setting: second M2 switched at its drain
+   With the second M2 switched off at its drain, its source stayed on vss and its gate on in,
+   so in the default setting it loaded in with its channel, and the 35 pF jitter rose from 29.5
+   to 31.2 ps and the regulation loop's margin fell to 55.7 degrees. Switched at its source
+   instead, the source floats up and the device is cut off.
+
+Large setting: the default loop slowed by the switched devices
+   The second IB2's and M2's drains and the switch add about 0.2 pF to g1, and the default
+   loop's crossover without a SiPM fell from 230 to 191 MHz, the 35 pF jitter rising to 31.9 ps.
+   C12 went from a 22 to an 18 um square, which gives 222 MHz, 57.3 degrees and 29.6 ps.
+
+Large setting: the second IB2 switched at its gate
+   The first version switched the second IB2 by its gate, pulled to vdd when off and passed to
+   pb1 when on. At each change its 2 pF of gate moved about 0.9 pC on the filtered pb1 line
+   (1 MOhm), pb1 jumped by a quarter of a volt, and ``out`` and the servo needed more than 30
+   us to settle at tt. Switching it at its source instead left the gate on pb1, but the source
+   step moved charge through Cgs, and the channel settled in 5 to 12 us over the locked
+   corners. Switched at its drain, the device only leaves triode when the switch closes and
+   moves about 0.15 pC (35 mV on pb1, 18 us to settle at tt). A 10 um square capacitor from
+   the buffered bit to pb1 puts back about as much charge, and the channel settles within
+   0.8 us of a change at the four locked corners (setting_change bench, schematic). The drain
+   switch drops 25 to 60 mV, and the 320 pF jitter at ss_cold and ss_hot was the same as with
+   the source switch (108.8 and 154.1 ps against 108.7 and 154.8 ps, schematic).
 
 Kick record timed from inside the kick
    The first version of the ringing script took the level just before its start time as the
@@ -530,6 +583,38 @@ Model: linear TIA under the transistors' injected peak
    threshold code (9 against 10 at tt). The scan agreement limit of 2 codes holds, so we left
    it. A TIA pole that follows the signal current, measured at two bias currents, would close
    the gap.
+
+One-shot held at its unstable balance
+   On the redrawn core the default pulse train at tt gave 9 hits. The operating point had put
+   the one-shot's width node at 0.62 V and ``early`` at 0.44 V, the balance of the width
+   timer's latch, and the first noise step at 0.9 us fired it with ``vt`` 19 mV under ``vth``.
+   A top-level nodeset did not move the solution. The pulse train, two-pulse, large-pulse and
+   setting-change benches now start their transient with ``.ic`` holding the width node at vdd,
+   the armed state that the channel reaches after power-up, and the train gave 8 hits.
+
+Model scan: the pulse test fired on its first step
+   On the redrawn core the model scan's discriminator test fired 2 mV under the top of the
+   model's pulse at tt, and with a flat input too, because the fixture's operating point held
+   the one-shot at the same balance. The test now drives ``vt`` 20 mV over the threshold from
+   21 to 40 ns, so the one-shot fires once and has rearmed long before the pulse at 200 ns.
+
+Model scan: operating point at ss_cold
+   The model scan's first operating point, taken at code 0, fell back to a transient one at
+   ss_cold on the redrawn core and failed. At code 0 ``vth`` lies on the resting ``vt``, where
+   the comparator sits at its balance. It is now taken at code 63 and converges directly.
+
+Scan deck started before the channel settled
+   The redrawn core settles about 3 us later after power-up at the slow corners (start-up
+   11.8 us after the ramp at ss_cold, against 8.8 us). The scan deck raised test_en at 8.5 us,
+   and at ss_cold its first two code-5 injections came while ``in`` and ``out`` were still
+   rising, so one gave no hit and the deck counted 7 of 8. test_en now rises at 14.5 us.
+
+CI over 30 minutes, a third time
+   With the large setting's rows and the redrawn core (395 devices against 298) the CI test
+   took 33.5 minutes on 8 cores. The jitter bench's step near the pulse went from 10 to 20 ps,
+   which moved the tt jitter from 34.96 to 34.92 ps at half the time, and the offset search
+   stops at a bracket of 0.025 p.e. instead of 0.00625 p.e., five runs a sample instead of
+   seven, which adds 0.007 p.e. rms of rounding to a spread of about 0.08 p.e.
 
 Benches
 -------

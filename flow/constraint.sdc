@@ -18,7 +18,7 @@ set_load 0.01 [all_outputs]
 # mean clock arrival once the tree is built.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set registered [get_ports {rst_n thr_load thr_code* n_inject* code_start* code_stop* code_step*}]
+set registered [get_ports {rst_n thr_load thr_code* thr_large n_inject* code_start* code_stop* code_step*}]
 
 set_input_delay {*}$outside -max 4.0 $registered
 set_input_delay {*}$outside -min 0.0 $registered

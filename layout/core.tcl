@@ -1,7 +1,8 @@
 # SIZES
 # Finger widths follow spice/core.spice (w / ng); a split device keeps its total width.
 set m1_size {w 5 l 0.3 nf 12}
-set m2_size {w 5 l 0.5 nf 48}
+# M2 and M2b as two halves of 24 fingers each
+set m2_half {w 5 l 0.5 nf 24}
 # 4 um fingers on the row's 4 um diffusion; two halves of 14 give the 112 um
 set ib2_half {w 4 l 2 nf 14}
 set sink_a {w 2 l 1 nf 8}
@@ -21,12 +22,18 @@ set clamp_ref_cap_size {w 4 l 4 nf 1}
 # clamp gate NMOS, eight units under the clamp capacitor
 set clamp_gate_cap_size {w 32 l 4 nf 8}
 set stack_size {w 2 l 1 nf 5}
+set m2b_switch_size {w 5 l 0.13 nf 8}
+set ib2b_switch_size {w 5 l 0.13 nf 8}
+# inverter and buffer of the large bit
+set logic_n_size {w 0.5 l 0.13 nf 1}
+set logic_p_size {w 1 l 0.13 nf 1}
+set compensation_side 10
 # Each 4 um mirror unit is two 2 um fingers with one drain between two sources, so that a
 # unit of either kind can sit anywhere in the row.
 set mirror_pattern {x d o d d o d d o d d o d d o d x}
 set rt_size {w 1 l 20}
 set cc_side 36
-set c12_side 22
+set c12_side 18
 set clamp_cap_side 36
 set cvt_side 6
 
@@ -149,7 +156,7 @@ proc strap {g row nets gates lower body {high {}}} {
     foreach net $nets {
         set x [contact_x $g $k]
         if {$net eq $lower} {
-            rect metal2 [expr {$x - 0.1}] [expr {$lower_y - 0.2}] [expr {$x + 0.1}] [expr {$bottom + 0.5}]
+            rect metal2 [expr {$x - 0.1}] [expr {$lower_y - 0.2}] [expr {$x + 0.1}] [expr {min($bottom + 0.5, $top - 0.1)}]
             dict lappend spans lower,$net $x
         } else {
             rect via2 [expr {$x - 0.1}] [expr {$bottom + 0.1}] [expr {$x + 0.1}] [expr {$top - 0.1}]
@@ -292,8 +299,9 @@ proc bottom_exit {x cap_floor bottom_y} {
 load core_build -silent
 
 # PMOS ROW
-# mirror | trim | clamp_ref capacitor | clamp feeds | load A | IB2 A | IB2 B | load B, rings
-# shared. Load and IB2 halves in ABBA order share one centroid.
+# mirror | trim | clamp_ref capacitor | clamp feeds | load A | IB2 A | IB2b A | IB2b B | IB2 B |
+# load B | IB2b drain switch | inverter | buffer, rings shared. Load, IB2 and IB2b halves nest in
+# ABBA order about one centroid.
 set p_y 0
 set p_wide 4
 set p_ring_bottom [expr {$p_y - $p_wide / 2.0 - 1.055}]
@@ -303,7 +311,8 @@ set p_row [row_buses $p_ring_bottom $p_ring_top]
 set mirror_size [dict create w 2 l 1 nf [expr {2 * [llength $mirror_pattern]}]]
 set pmos_order [list mirror $mirror_size trim $trim_size clamp_ref_cap $clamp_ref_cap_size \
     clamp_feed $clamp_feed_size \
-    load_a $load_half ib2_a $ib2_half ib2_b $ib2_half load_b $load_half]
+    load_a $load_half ib2_a $ib2_half ib2b_a $ib2_half ib2b_b $ib2_half ib2_b $ib2_half \
+    load_b $load_half ib2b_switch $ib2b_switch_size large_inv_p $logic_p_size large_buf_p $logic_p_size]
 set x 0
 set previous 0
 foreach {name size} $pmos_order {
@@ -334,9 +343,11 @@ set s_load_b [strap $g_load_b $p_row [alternate $nf vdd out] [repeat $nf pb1] vd
 set nf [dict get $ib2_half nf]
 set s_ib2_a [strap $g_ib2_a $p_row [alternate $nf vdd g1] [repeat $nf pb1] vdd vdd]
 set s_ib2_b [strap $g_ib2_b $p_row [alternate $nf vdd g1] [repeat $nf pb1] vdd vdd]
+set s_ib2b_a [strap $g_ib2b_a $p_row [alternate $nf vdd ib2b_drain] [repeat $nf pb1] vdd vdd]
+set s_ib2b_b [strap $g_ib2b_b $p_row [alternate $nf vdd ib2b_drain] [repeat $nf pb1] vdd vdd]
 
 set p_left [expr {[dict get $g_mirror x] - [dict get $g_mirror ring_x]}]
-set p_right [expr {[dict get $g_load_b x] + [dict get $g_load_b ring_x]}]
+set p_right [expr {[dict get $g_large_buf_p x] + [dict get $g_large_buf_p ring_x]}]
 set p_lower [dict get $p_row lower]
 set p_upper [dict get $p_row upper]
 set p_high [dict get $p_row high]
@@ -357,8 +368,9 @@ set cap_right [expr {$c12_x + $c12_side / 2.0 + 0.6}]
 
 # NMOS ROW
 # TIA stack ts5..ts1 over the mirror, then the clamp's replica block | reference | follower |
-# diode | input clamp | sink A | M1 | sink B | M2 | output clamp. The sink halves sit on either
-# side of M1.
+# diode | input clamp | sink A | M1 | sink B | M2 A | M2b A | M2b B | M2 B | output clamp |
+# M2b switch | inverter | buffer. The sink halves sit on either side of M1, and the M2 and M2b
+# halves in ABBA order share one centroid.
 set n_wide 10
 set n_ring_bottom [expr {$p_gate + 3.4}]
 set n_y [expr {$n_ring_bottom + $n_wide / 2.0 + 1.055}]
@@ -368,6 +380,8 @@ set n_lower [dict get $n_row lower]
 set n_upper [dict get $n_row upper]
 set n_high [dict get $n_row high]
 set n_gate [dict get $n_row gate]
+set cap_floor [expr {$n_gate + 2.2}]
+set top_y [expr {$cap_floor - 1.3}]
 
 # tin comes down at the last diode unit, clear of the vt bus; the stack ends just left of it.
 set tin_drop [contact_x $g_mirror [expr {2 * [llength $mirror_pattern] - 3}]]
@@ -382,7 +396,9 @@ foreach {name lower upper} {ts1 n1 tin  ts2 n1 n2  ts3 n3 n2  ts4 n3 n4  ts5 vss
 
 set nmos_order [list clamp_rep $clamp_rep_size clamp_ref $clamp_ref_size \
     clamp_shift $clamp_shift_size clamp_diode $clamp_diode_size inclamp $inclamp_size \
-    sink_a $sink_a m1 $m1_size sink_b $sink_b m2 $m2_size clamp $clamp_size]
+    sink_a $sink_a m1 $m1_size sink_b $sink_b m2_a $m2_half m2b_a $m2_half m2b_b $m2_half \
+    m2_b $m2_half clamp $clamp_size m2b_switch $m2b_switch_size large_inv_n $logic_n_size \
+    large_buf_n $logic_n_size]
 
 # The conveyor starts where sink B, and the in pin at its end, clears the capacitor row, so
 # that in and sense stay open from above.
@@ -421,11 +437,56 @@ set nf [dict get $m1_size nf]
 set s_m1 [strap $g_m1 $n_row [alternate $nf out in] [repeat $nf g1] out vss]
 set nf [dict get $sink_b nf]
 set s_sink_b [strap $g_sink_b $n_row [alternate $nf vss in] [repeat $nf nb1] vss vss]
-set nf [dict get $m2_size nf]
-set s_m2 [strap $g_m2 $n_row [alternate $nf g1 vss] [repeat $nf sense] g1 vss]
+set nf [dict get $m2_half nf]
+set s_m2_a [strap $g_m2_a $n_row [alternate $nf g1 vss] [repeat $nf sense] g1 vss]
+set s_m2_b [strap $g_m2_b $n_row [alternate $nf g1 vss] [repeat $nf sense] g1 vss]
+set s_m2b_a [strap $g_m2b_a $n_row [alternate $nf g1 m2b_source] [repeat $nf sense] g1 vss {m2b_source}]
+set s_m2b_b [strap $g_m2b_b $n_row [alternate $nf g1 m2b_source] [repeat $nf sense] g1 vss {m2b_source}]
 set s_clamp [strap $g_clamp $n_row {out vdd} {vdd} out vss]
+# At this finger pitch a source tied on the upper bus would crowd the gate riser, so vss goes
+# down here.
+set nf [dict get $m2b_switch_size nf]
+set s_m2b_switch [strap $g_m2b_switch $n_row [alternate $nf vss m2b_source] [repeat $nf large] vss vss \
+    {m2b_source}]
+set s_large_inv_n [strap $g_large_inv_n $n_row {vss large_n} {large} vss vss]
+# The buffer's gate stops at the upper bus, which brings large_n from the inverter, and leaves
+# the gate bus to large.
+set s_large_buf_n [strap $g_large_buf_n [dict replace $n_row gate $n_upper high $top_y] {vss large_buf} \
+    {large_n} vss vss {large_buf}]
+via via2 [finger_x $g_large_buf_n 0] $n_upper
+# The half-micron drains' contacts are short of the minimum metal area; their pads grow
+# downwards, away from the gate risers.
+foreach {g layers} [list $g_large_inv_n {metal2} $g_large_buf_n {metal2 metal3}] {
+    foreach layer $layers {
+        vwire $layer [contact_x $g 1] [expr {[dict get $g bottom] - 0.5}] [expr {[dict get $g top] - 0.03}] 0.2
+    }
+}
 
-set n_right [expr {[dict get $g_clamp x] + [dict get $g_clamp ring_x]}]
+# PMOS ROW END
+# Strapped here, where the capacitor row's height is known. The IB2b drain switch takes g1 on
+# the upper bus and the IB2b drains on Metal4 at the out bus height, past the end of the out
+# bus. large_n runs on the gate bus from the switch to the buffer, over the inverter, whose
+# gate takes large lower down.
+set nf [dict get $ib2b_switch_size nf]
+set s_ib2b_switch [strap $g_ib2b_switch $p_row [alternate $nf ib2b_drain g1] [repeat $nf large_n] none vdd \
+    {ib2b_drain}]
+set large_y [expr {[dict get $g_large_inv_p ring_top] + 0.55}]
+set s_large_inv_p [strap $g_large_inv_p [dict replace $p_row upper $p_gate gate $large_y] {vdd large_n} {large} \
+    vdd vdd]
+via via2 [contact_x $g_large_inv_p 1] $p_gate
+set s_large_buf_p [strap $g_large_buf_p [dict replace $p_row high $top_y] {vdd large_buf} {large_n} vdd vdd \
+    {large_buf}]
+hwire metal2 $p_gate [lindex [dict get $s_ib2b_switch gate,large_n] 0] [lindex [dict get $s_large_buf_p gate,large_n] 1]
+set large_n_x [expr {[contact_x $g_large_inv_p 0] - 0.35}]
+via via2 $large_n_x $p_gate
+set large_x [expr {[contact_x $g_large_buf_p 0] - 0.41}]
+hwire metal2 $large_y [lindex [dict get $s_large_inv_p gate,large] 0] [expr {$large_x + 0.2}]
+via via2 $large_x $large_y
+
+set n_right [expr {[dict get $g_large_buf_n x] + [dict get $g_large_buf_n ring_x]}]
+if {[contact_x $g_large_buf_n 1] > $large_n_x - 0.4} {
+    error "the NMOS buffer's drain no longer clears the large_n riser at $large_n_x"
+}
 set stack_left [expr {[dict get $g_ts5 x] - [dict get $g_ts5 ring_x]}]
 set stack_right [expr {[dict get $g_ts1 x] + [dict get $g_ts1 ring_x]}]
 set conveyor_left [expr {[dict get $g_clamp_rep x] - [dict get $g_clamp_rep ring_x]}]
@@ -434,8 +495,15 @@ set conveyor_left [expr {[dict get $g_clamp_rep x] - [dict get $g_clamp_rep ring
 hwire metal2 $p_lower [expr {$p_left + 0.2}] [expr {max($p_right, $n_right) - 0.2}]
 hwire metal4 $p_high [lindex [dict get $s_trim high,out] 0] \
     [expr {max([lindex [dict get $s_load_b high,out] 1], [dict get $g_clamp x] + 0.3)}]
-hwire metal3 $p_upper [lindex [dict get $s_ib2_a upper,g1] 0] [lindex [dict get $s_ib2_b upper,g1] 1]
 hwire metal2 $p_gate [lindex [dict get $s_clamp_feed gate,pb1] 0] [lindex [dict get $s_load_b gate,pb1] 1]
+hwire metal3 $p_upper [lindex [dict get $s_ib2b_a upper,ib2b_drain] 0] [lindex [dict get $s_ib2b_b upper,ib2b_drain] 1]
+hwire metal3 $p_upper [lindex [dict get $s_ib2_b upper,g1] 1] [lindex [dict get $s_ib2b_switch upper,g1] 0]
+# IB2b drains to the switch over IB2 B and load B, above the g1 bus
+set ib2b_drain_x [expr {[lindex [dict get $s_ib2b_b upper,ib2b_drain] 1] - 0.1}]
+set ib2b_switch_x [contact_x $g_ib2b_switch 0]
+vwire metal3 $ib2b_drain_x $p_upper $p_high
+hwire metal3 $p_high $ib2b_drain_x $ib2b_switch_x
+via via3 $ib2b_switch_x $p_high
 
 foreach {a b side net} {ts1 ts2 lower n1  ts2 ts3 upper n2  ts3 ts4 lower n3  ts4 ts5 upper n4} {
     set layer [expr {$side eq "lower" ? "metal2" : "metal3"}]
@@ -443,18 +511,29 @@ foreach {a b side net} {ts1 ts2 lower n1  ts2 ts3 upper n2  ts3 ts4 lower n3  ts
 }
 hwire metal2 $n_gate [lindex [dict get $s_ts5 gate,nb2] 0] [lindex [dict get $s_ts1 gate,nb2] 1]
 hwire metal3 $n_upper [lindex [dict get $s_inclamp upper,in] 0] [lindex [dict get $s_sink_b upper,in] 1]
+hwire metal2 $n_lower [lindex [dict get $s_m2_a lower,g1] 0] [lindex [dict get $s_m2_b lower,g1] 1]
+hwire metal2 $n_gate [lindex [dict get $s_m2_a gate,sense] 0] [lindex [dict get $s_m2_b gate,sense] 1]
+hwire metal4 $n_high [lindex [dict get $s_m2b_a high,m2b_source] 0] \
+    [lindex [dict get $s_m2b_switch high,m2b_source] 1]
 
 # stack rings to the conveyor rings across the tin column and the gap before the conveyor
 rect metal1 [expr {$stack_right - 0.16}] [expr {$n_y - 0.2}] [expr {$conveyor_left + 0.16}] [expr {$n_y + 0.2}]
 
 # ROUTES BETWEEN THE ROWS
-# g1: IB2 drains up to the M2 drains, and the M1 gate down beside M1 on Metal4
-set g1_drop [expr {min([lindex [dict get $s_m2 lower,g1] 1], [lindex [dict get $s_ib2_b upper,g1] 1]) - 1.0}]
+# g1: IB2 A's drains up to a runner that feeds the M1 gate beside M1 on Metal4 and rises onto
+# the M2 drains. IB2 B's drains reach the M2 drains on Metal5, over the IB2b drain runner.
 set g1_runner [expr {$n_lower - 0.75}]
 set m1_wall [expr {[dict get $g_m1 x] + [dict get $g_m1 ring_x] - 0.08}]
-vwire metal3 $g1_drop $p_upper $n_lower
-via via2 $g1_drop $n_lower
-hwire metal3 $g1_runner $m1_wall $g1_drop
+set ib2_a_drop [expr {[lindex [dict get $s_ib2_a upper,g1] 1] - 0.1}]
+set m2_rise [expr {[lindex [dict get $s_m2_a lower,g1] 0] + 0.1}]
+vwire metal3 $ib2_a_drop $p_upper $g1_runner
+hwire metal3 $g1_runner $ib2_a_drop $m2_rise
+vwire metal3 $m2_rise $g1_runner $n_lower
+via via2 $m2_rise $n_lower
+set g1_drop [expr {[lindex [dict get $s_ib2_b upper,g1] 0] + 0.1}]
+stack 3 5 $g1_drop $p_upper
+vwire metal5 $g1_drop $p_upper $n_lower
+stack 2 5 $g1_drop $n_lower
 via via3 $m1_wall $g1_runner
 vwire metal4 $m1_wall $g1_runner $n_gate
 hwire metal2 $n_gate [lindex [dict get $s_m1 gate,g1] 1] $m1_wall
@@ -465,6 +544,13 @@ foreach x [list [dict get $g_m1 x] [span_mid $s_clamp lower,out]] {
     vwire metal4 $x $p_high $n_lower
     stack 2 4 $x $n_lower
 }
+
+# large and large_n: up from the PMOS row's end, past the end of the NMOS row
+vwire metal3 $large_x $large_y $n_gate
+via via2 $large_x $n_gate
+hwire metal2 $n_gate [lindex [dict get $s_m2b_switch gate,large] 0] [expr {$large_x + 0.2}]
+vwire metal3 $large_n_x $p_gate $n_upper 0.2
+hwire metal3 $n_upper [lindex [dict get $s_large_inv_n upper,large_n] 0] [expr {$large_n_x + 0.1}]
 
 # tin: stack top down to the mirror diodes
 vwire metal4 $tin_drop $p_upper $n_upper
@@ -566,7 +652,6 @@ stack 2 4 $rt_x $rt_top
 
 # CAPACITORS
 # One row above the NMOS row, ending short of M1 and M2.
-set cap_floor [expr {$n_gate + 2.2}]
 mim cvt $cvt_x [expr {$cap_floor + $cvt_side / 2.0 + 0.6}] $cvt_side
 mim cc1 $cc1_x [expr {$cap_floor + $cc_side / 2.0 + 0.6}] $cc_side
 mim cc2 $cc2_x [expr {$cap_floor + $cc_side / 2.0 + 0.6}] $cc_side
@@ -579,7 +664,6 @@ rect metal5 [expr {$clamp_cap_x + $clamp_cap_side / 2.0}] $cap_floor [expr {$c12
 # Each top plate leaves on its own TopMetal1 strap down to a TopVia1 under the row, since
 # TopMetal1 running along the row would sit within 1.64 um of the plates. Bottom plates
 # reach down on Metal5 to a Via4 0.85 um from the dielectric.
-set top_y [expr {$cap_floor - 1.3}]
 set bottom_y [expr {$cap_floor - 0.35}]
 
 # cvt: vt on top from the R_T riser, vss below onto the left unit's top
@@ -661,9 +745,25 @@ bottom_exit $c12_vss $cap_floor $bottom_y
 rect metal1 [expr {$c12_vss - 0.2}] [expr {$sink_ring - 0.08}] [expr {$c12_vss + 0.2}] [expr {$sink_ring + 0.35}]
 stack 1 4 $c12_vss [expr {$sink_ring + 0.15}]
 
+# COMPENSATION CAPACITOR
+# Over M2 B, clear of the sense and large pins. pb1 rises into the bottom plate on Metal5 from
+# its bus, and large_buf comes to the top plate along Metal5 from the buffer's drains.
+set compensation_x [dict get $g_m2_b x]
+mim compensation $compensation_x [expr {$cap_floor + $compensation_side / 2.0 + 0.6}] $compensation_side
+set compensation_pb1 [expr {$compensation_x - 3.0}]
+stack 2 5 $compensation_pb1 $p_gate
+vwire metal5 $compensation_pb1 $p_gate [expr {$cap_floor + 0.3}]
+set compensation_top [expr {$compensation_x + 3.0}]
+top_exit $compensation_top $cap_floor $top_y
+set buf_p_drain [contact_x $g_large_buf_p 1]
+hwire metal5 $top_y $compensation_top $buf_p_drain
+via via4 [contact_x $g_large_buf_n 1] $top_y
+via via4 $buf_p_drain $top_y
+
 # PORTS
 pin in metal3 [expr {[lindex [dict get $s_sink_b upper,in] 1] - 0.3}] $n_upper
-pin sense metal2 [span_mid $s_m2 gate,sense] $n_gate
+pin sense metal2 [expr {([lindex [dict get $s_m2_a gate,sense] 0] + [lindex [dict get $s_m2_b gate,sense] 1]) / 2.0}] \
+    $n_gate
 pin vfb metal2 [span_mid $s_trim gate,vfb] $p_gate
 pin out metal4 [span_mid $s_load_b high,out] $p_high
 pin vt metal4 [expr {$rt_x + 1.0}] $p_high
@@ -672,6 +772,7 @@ pin vss metal2 [span_mid $s_ts5 lower,vss] $n_lower
 pin nb1 metal2 [expr {[span_mid $s_sink_a gate,nb1] + 1.0}] $n_gate
 pin pb1 metal2 [span_mid $s_ib2_a gate,pb1] $p_gate
 pin nb2 metal2 [span_mid $s_ts3 gate,nb2] $n_gate
+pin large metal2 [span_mid $s_m2b_switch gate,large] $n_gate
 
 load core_build -silent
 flatten core

@@ -7,6 +7,7 @@ module channel_model #(
 ) (
     input  logic [5:0] code,     // threshold DAC code
     input  logic       inject,   // test charge on the rising edge
+    input  logic       \large , // large-SiPM setting, escaped as large is a keyword
     output logic       hit
 );
 
@@ -14,9 +15,13 @@ module channel_model #(
   // core. scripts/model_scan.py sets each one with a plusarg of the same name from the block
   // benches that it runs at the corner. The block benches join the blocks as the channel does
   // but never use the channel's own netlist, whose peak and threshold the model is held to.
+  // The conveyor, TIA and noise figures come in a second set for the large-SiPM setting, named
+  // with the suffix _large, which holds the model_scan_large bench's values at tt on the
+  // drawn core.
 
   // SIPM
-  // The bench's network (sipm subcircuit), one firing cell and N - 1 lumped, 35 pF variant
+  // The bench's network (sipm subcircuit), one firing cell and N - 1 lumped. The 35 pF variant
+  // by default, the 320 pF one with +sipm_cells=3600 +sipm_cgrid=6.8e-12.
   real sipm_cd = 80e-15;
   real sipm_cq = 7e-15;
   real sipm_rq = 160e3;
@@ -27,19 +32,32 @@ module channel_model #(
   // CONVEYOR
   // model_conveyor bench: input admittance sC + gm1 (1 - A), A = -A0 / (1 + s tau), fitted
   // over 10 to 300 MHz with the pad and the injector's plate on in
-  real gm1 = 4.767e-3;
-  real regulator_a0 = 9.919;
-  real regulator_tau = 12.04e-9;
-  real cin = 1.658e-12;
+  real gm1 = 4.809e-3;
+  real regulator_a0 = 8.530;
+  real regulator_tau = 10.08e-9;
+  real cin = 2.190e-12;
 
   // TIA
   // model_conveyor bench: transimpedance from out to vt over the same band,
   // Z0 (1 + s tz) / (1 + s / (Q w0) + s^2 / w0^2)
-  real tia_gain = 3.849e3;
-  real tia_zero = -0.3452e-9;    // a right half plane zero
-  real tia_f0 = 88.27e6;
-  real tia_q = 0.5536;
+  real tia_gain = 3.870e3;
+  real tia_zero = -0.3267e-9;    // a right half plane zero
+  real tia_f0 = 85.69e6;
+  real tia_q = 0.5520;
   real vt_rest = 52.957e-3;      // vt_rest_mv
+
+  // LARGE-SIPM SETTING
+  // The same figures from the model_conveyor bench with large high and the 320 pF SiPM
+  real gm1_large = 6.811e-3;
+  real regulator_a0_large = 6.083;
+  real regulator_tau_large = 5.636e-9;
+  real cin_large = 1.727e-12;
+  real tia_gain_large = 3.841e3;
+  real tia_zero_large = -0.3783e-9;
+  real tia_f0_large = 89.26e6;
+  real tia_q_large = 0.5387;
+  real vt_rest_large = 52.957e-3;
+  real noise_rms_large = 968.7e-6;
 
   // INJECTOR
   // model_injector bench: charge against tp level, and its delivery after the inject edge
@@ -69,19 +87,32 @@ module channel_model #(
   real disc_delay_40mv = 3.2416e-9;
   real disc_width = 31.296e-9;       // disc_width_ns
   real disc_dead = 55.517e-9;        // disc_dead_ns
-  real disc_pulse_overdrive = 5.785e-3;  // disc_pulse_overdrive_mv
+  real disc_pulse_overdrive = 5.629e-3;  // disc_pulse_overdrive_mv
 
   // NOISE
   // model_conveyor bench: .noise at vt with the SiPM, 10 kHz to 10 GHz
-  real noise_rms = 546.6e-6;     // noise_uv
+  real noise_rms = 559.2e-6;     // noise_uv
 
   // TESTER
-  real tp_level_v = 47.92e-3;    // tp_1pe_mv, 1 p.e.-equivalent on the transistors at tt
+  real tp_level_v = 48.67e-3;    // tp_1pe_mv, 1 p.e.-equivalent on the transistors at tt
 
   // BENCH-VISIBLE FIGURES
   real offset_v;
   real peak_1pe_v;
   real lsb_v;
+
+  // SETTING IN USE
+  bit  built_large;              // setting of the stored responses
+  real active_gm1;
+  real active_regulator_a0;
+  real active_regulator_tau;
+  real active_cin;
+  real active_tia_gain;
+  real active_tia_zero;
+  real active_tia_f0;
+  real active_tia_q;
+  real active_vt_rest;
+  real active_noise_rms;
 
   // RESPONSE WAVEFORMS
   // vt above its rest level, per coulomb injected and for one SiPM photo-electron
@@ -131,6 +162,34 @@ module channel_model #(
     read_parameter("disc_pulse_overdrive", disc_pulse_overdrive);
     read_parameter("noise_rms", noise_rms);
     read_parameter("tp_level_v", tp_level_v);
+
+    read_parameter("gm1_large", gm1_large);
+    read_parameter("regulator_a0_large", regulator_a0_large);
+    read_parameter("regulator_tau_large", regulator_tau_large);
+    read_parameter("cin_large", cin_large);
+    read_parameter("tia_gain_large", tia_gain_large);
+    read_parameter("tia_zero_large", tia_zero_large);
+    read_parameter("tia_f0_large", tia_f0_large);
+    read_parameter("tia_q_large", tia_q_large);
+    read_parameter("vt_rest_large", vt_rest_large);
+    read_parameter("noise_rms_large", noise_rms_large);
+
+    read_parameter("sipm_cells", sipm_cells);
+    read_parameter("sipm_cgrid", sipm_cgrid);
+  endtask
+
+  task automatic select_setting(input bit large_setting);
+    built_large = large_setting;
+    active_gm1 = large_setting ? gm1_large : gm1;
+    active_regulator_a0 = large_setting ? regulator_a0_large : regulator_a0;
+    active_regulator_tau = large_setting ? regulator_tau_large : regulator_tau;
+    active_cin = large_setting ? cin_large : cin;
+    active_tia_gain = large_setting ? tia_gain_large : tia_gain;
+    active_tia_zero = large_setting ? tia_zero_large : tia_zero;
+    active_tia_f0 = large_setting ? tia_f0_large : tia_f0;
+    active_tia_q = large_setting ? tia_q_large : tia_q;
+    active_vt_rest = large_setting ? vt_rest_large : vt_rest;
+    active_noise_rms = large_setting ? noise_rms_large : noise_rms;
   endtask
 
   task automatic build_input_network;
@@ -142,7 +201,7 @@ module channel_model #(
     c_matrix[0][0] = sipm_cd + sipm_cq;  c_matrix[0][1] = 0;                      c_matrix[0][2] = -sipm_cq;
     c_matrix[1][0] = 0;                  c_matrix[1][1] = lumped_cd + lumped_cq;  c_matrix[1][2] = -lumped_cq;
     c_matrix[2][0] = -sipm_cq;           c_matrix[2][1] = -lumped_cq;
-    c_matrix[2][2] = cin + sipm_cgrid + sipm_cq + lumped_cq;
+    c_matrix[2][2] = active_cin + sipm_cgrid + sipm_cq + lumped_cq;
 
     g_matrix[0][0] = 1 / sipm_rq;   g_matrix[0][1] = 0;              g_matrix[0][2] = -1 / sipm_rq;
     g_matrix[1][0] = 0;             g_matrix[1][1] = 1 / lumped_rq;  g_matrix[1][2] = -1 / lumped_rq;
@@ -175,7 +234,7 @@ module channel_model #(
     real current[0:2];
     real regulator, m1_current, tia_out, tia_slope, tia_accel, injected, time_now;
     real omega;
-    omega = 6.283185307 * tia_f0;
+    omega = 6.283185307 * active_tia_f0;
     for (int node = 0; node < 3; node++) v[node] = 0;
     regulator = 0;
     tia_out = 0;
@@ -191,7 +250,7 @@ module channel_model #(
           injected = $exp(-(time_now - injector_delay) / injector_tau) / injector_tau;
 
         // M1 carries gm1 (v(g1) - v(in)) into in, and the same current out of out
-        m1_current = gm1 * (regulator - v[2]);
+        m1_current = active_gm1 * (regulator - v[2]);
         for (int node = 0; node < 3; node++)
           current[node] = -(g_matrix[node][0] * v[0] + g_matrix[node][1] * v[1] + g_matrix[node][2] * v[2]);
         current[2] = current[2] + m1_current - injected;
@@ -199,15 +258,17 @@ module channel_model #(
           dv[node] = c_inverse[node][0] * current[0] + c_inverse[node][1] * current[1]
                    + c_inverse[node][2] * current[2];
         for (int node = 0; node < 3; node++) v[node] = v[node] + STEP * dv[node];
-        regulator = regulator + STEP * (-regulator_a0 * v[2] - regulator) / regulator_tau;
+        regulator = regulator
+                  + STEP * (-active_regulator_a0 * v[2] - regulator) / active_regulator_tau;
 
         // TIA: x'' = w0^2 (Z0 i - x) - (w0 / Q) x', and vt = x + tz x'
-        tia_accel = omega * omega * (tia_gain * m1_current - tia_out) - omega / tia_q * tia_slope;
+        tia_accel = omega * omega * (active_tia_gain * m1_current - tia_out)
+                  - omega / active_tia_q * tia_slope;
         tia_slope = tia_slope + STEP * tia_accel;
         tia_out = tia_out + STEP * tia_slope;
       end
-      if (photon) pulse_photon[sample] = tia_out + tia_zero * tia_slope;
-      else pulse_injected[sample] = tia_out + tia_zero * tia_slope;
+      if (photon) pulse_photon[sample] = tia_out + active_tia_zero * tia_slope;
+      else pulse_injected[sample] = tia_out + active_tia_zero * tia_slope;
     end
   endtask
 
@@ -233,19 +294,29 @@ module channel_model #(
   realtime ready_at;
   real injected_charge;
 
-  initial begin
-    hit = 1'b0;
-    seed = SEED;
-    ready_at = 0;
-    read_parameters();
+  task automatic build_responses(input bit large_setting);
+    select_setting(large_setting);
     build_input_network();
     respond(1'b0);
     respond(1'b1);
     peak_1pe_v = 0;
     for (int sample = 0; sample < SAMPLES; sample++)
       if (pulse_photon[sample] > peak_1pe_v) peak_1pe_v = pulse_photon[sample];
+  endtask
+
+  // An unknown or floating large counts as the default setting. offset_v is set once only,
+  // because a bench may shift it after start-up and a change of setting must keep that.
+  initial begin
+    hit = 1'b0;
+    seed = SEED;
+    ready_at = 0;
+    read_parameters();
     offset_v = disc_offset;
     lsb_v = dac_lsb;
+    forever begin
+      build_responses(\large  === 1'b1);
+      wait ((\large  === 1'b1) != built_large);
+    end
   end
 
   // INJECTION
@@ -257,12 +328,12 @@ module channel_model #(
     injected_charge = injector_c * tp_level_v + injector_q0;
     threshold = dac_zero + code * dac_lsb;
     trip = threshold + offset_v;
-    noise = noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    noise = active_noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
     peak = 0;
     crossing = -1;
     for (int sample = 0; sample < SAMPLES; sample++) begin
-      level = vt_rest + noise + injected_charge * pulse_injected[sample];
+      level = active_vt_rest + noise + injected_charge * pulse_injected[sample];
       if (level > peak) peak = level;
       if (crossing < 0 && level > trip) crossing = sample * SUBSTEPS * STEP;
     end
@@ -278,7 +349,7 @@ module channel_model #(
       for (int sample = SAMPLES - 1; sample >= 0; sample--) begin
         hysteresis = (sample * SUBSTEPS * STEP < fired + disc_width) ? disc_busy_hysteresis
                                                                      : disc_hysteresis;
-        if (vt_rest + noise + injected_charge * pulse_injected[sample] > trip - hysteresis)
+        if (active_vt_rest + noise + injected_charge * pulse_injected[sample] > trip - hysteresis)
           break;
         trip_fall = sample * SUBSTEPS * STEP;
       end

@@ -7,8 +7,11 @@ module scan_bench;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       test_en = 1'b0;
+  logic       thr_load = 1'b0;
+  logic       thr_large = 1'b0;
   logic       hit;
   logic [5:0] code;
+  logic       \large ;
   logic       inject;
   logic       done;
   logic [5:0] result;
@@ -24,6 +27,7 @@ module scan_bench;
   channel_model channel (
       .code  (code),
       .inject(inject),
+      .\large (\large ),
       .hit   (hit)
   );
 
@@ -31,14 +35,16 @@ module scan_bench;
       .clk       (clk),
       .rst_n     (rst_n),
       .test_en   (test_en),
-      .thr_load  (1'b0),
-      .thr_code  (6'd0),
+      .thr_load  (thr_load),
+      .thr_code  (6'd5),
+      .thr_large (thr_large),
       .n_inject  (5'd8),
       .code_start(6'd0),
       .code_stop (6'd63),
       .code_step (6'd1),
       .hit       (hit),
       .code      (code),
+      .\large    (\large ),
       .inject    (inject),
       .done      (done),
       .result    (result),
@@ -73,14 +79,31 @@ module scan_bench;
   initial begin
     curve = 0;
     if ($value$plusargs("curve=%s", curve_file)) curve = $fopen(curve_file, "w");
+    #100 rst_n = 1'b1;
+
+    // SETTING
+    // +large writes the bit with the reset threshold code, and the model rebuilds its
+    // responses when the register's large output changes.
+    if ($test$plusargs("large")) begin
+      @(negedge clk);
+      thr_large = 1'b1;
+      thr_load = 1'b1;
+      @(negedge clk);
+      thr_load = 1'b0;
+      #1;
+      if (\large  !== 1'b1 || !channel.built_large) begin
+        $display("the large setting did not reach the model");
+        $fatal(1);
+      end
+    end
+
     #1;
     $display("model_peak_mv = %.4f", channel.peak_1pe_v * 1e3);
     $display("model_lsb_mv = %.4f", channel.lsb_v * 1e3);
     if ($value$plusargs("pulse=%s", pulse_file)) write_pulse(pulse_file);
     if ($test$plusargs("peak_only")) $finish;
 
-    #100 rst_n = 1'b1;
-    #100 test_en = 1'b1;
+    #(200 - $realtime) test_en = 1'b1;
     wait (done);
     #100;
     $display("model_valid = %0d", valid);

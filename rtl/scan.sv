@@ -6,12 +6,14 @@ module scan (
     input  logic       test_en,
     input  logic       thr_load,
     input  logic [5:0] thr_code,
+    input  logic       thr_large,
     input  logic [4:0] n_inject,
     input  logic [5:0] code_start,
     input  logic [5:0] code_stop,
     input  logic [5:0] code_step,   // zero steps as one
     input  logic       hit,
     output logic [5:0] code,
+    output logic       \large ,     // large-SiPM setting, escaped as large is a keyword
     output logic       inject,
     output logic       done,
     output logic [5:0] result,
@@ -45,11 +47,16 @@ module scan (
   logic       capture_clear;
   logic [5:0] threshold;
 
-  // THRESHOLD REGISTER
+  // THRESHOLD REGISTER AND SETTING
   // Clocked outside the scan gate, so a write lands with test_en low.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) threshold <= RESET_THRESHOLD;
-    else if (thr_load) threshold <= thr_code;
+    if (!rst_n) begin
+      threshold <= RESET_THRESHOLD;
+      \large    <= 1'b0;
+    end else if (thr_load) begin
+      threshold <= thr_code;
+      \large    <= thr_large;
+    end
   end
 
   // TEST ENABLE SYNCHRONISER

@@ -24,6 +24,7 @@ LEAD_NS = 5.0       # the pulse's own step starts this long before it
 CALIBRATION_LEVELS = (20e-3, 40e-3)
 PULSE_RESOLUTION = 0.2e-3
 PULSE_SPAN = 20e-3
+KICK_OVERDRIVE = 20e-3
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 
 BAND_HZ = (10e6, 300e6)   # the pulse's band; Cc and the servo act below 5 MHz
@@ -34,6 +35,16 @@ DISC_DELAYS = [2, 5, 10, 20, 40]
 DISC_FIGURES = (["disc_offset_mv", "disc_hysteresis_mv", "disc_busy_hysteresis_mv", "disc_width_ns",
                  "disc_dead_ns"]
                 + [f"disc_delay_{overdrive}mv_ns" for overdrive in DISC_DELAYS])
+
+# The SiPM variants of the sipm subcircuit, with the cells and grid capacitance of its network
+SIPM_VARIANTS = {
+    "35p": {"csipm": 35e-12, "sipm_cells": 394, "sipm_cgrid": 0.74e-12},
+    "320p": {"csipm": 320e-12, "sipm_cells": 3600, "sipm_cgrid": 6.8e-12},
+}
+# Parameters that the large-SiPM setting changes. The model takes their second set with the suffix _large.
+SETTING_PARAMETERS = ("gm1", "regulator_a0", "regulator_tau", "cin", "tia_gain", "tia_zero", "tia_f0",
+                      "tia_q", "vt_rest", "noise_rms")
+FIT_NAMES = ("cin", "gm1", "regulator_a0", "regulator_tau", "tia_gain", "tia_zero", "tia_f0", "tia_q")
 
 
 class ScanError(Exception):
@@ -154,6 +165,23 @@ def model_parameters(conveyor, injector, dac, disc):
     return parameters
 
 
+def conveyor_fits(folder):
+    fits = fit_admittance(*read_spectrum(os.path.join(folder, "admittance.txt")))
+    fits.update(fit_transimpedance(*read_spectrum(os.path.join(folder, "transimpedance.txt"))))
+    print("fits: " + ", ".join(f"{key} {fits[key]:.5g}" for key in FIT_NAMES), file=sys.stderr)
+    return fits
+
+
+def setting_parameters(parameters, large):
+    """The setting's parameters under the model's names, each of them required."""
+    missing = [name for name in SETTING_PARAMETERS if name not in parameters]
+    if missing:
+        raise ScanError(f"no value for {' '.join(missing)}")
+    suffix = "_large" if large else ""
+    return {f"{name}{suffix}" if name in SETTING_PARAMETERS else name: value
+            for name, value in parameters.items()}
+
+
 # SEARCHES
 
 def calibrate_level(target, peak_at):
@@ -189,12 +217,20 @@ def peak_error_pct(model_peak, transistor_peak):
 
 # SIMULATION
 
+def parameter_lines(parameters):
+    return [f".param {key}={value!r}" for key, value in parameters.items()]
+
+
 class Runs:
-    def __init__(self, folder, header, netlist, vdd):
+    """setting holds large and csipm for the channel. They are written after the bench's own
+    defaults, since ngspice keeps the last value of a parameter."""
+
+    def __init__(self, folder, header, netlist, vdd, setting=None):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
+        self.setting = setting or {}
         self.nodesets = None
 
     def ngspice(self, name, lines):
@@ -216,8 +252,8 @@ class Runs:
         return text
 
     def block(self, name, bench, names, parameters=None):
-        lines = [f".param {key}={value!r}" for key, value in (parameters or {}).items()]
-        text = self.ngspice(name, lines + [f".include {ROOT}/benches/{bench}"])
+        lines = [f".include {ROOT}/benches/{bench}", *parameter_lines(parameters or {})]
+        text = self.ngspice(name, lines)
         figures = read_figures(text, names)
         print(f"{name}: " + ", ".join(f"{key} {value:.5g}" for key, value in figures.items()),
               file=sys.stderr)
@@ -228,14 +264,19 @@ class Runs:
     def channel(self, name, code, fire, tp_level, inject, analysis):
         parameters = (f".param code={code} fire={fire!r} tp_level={tp_level!r} "
                       f"inject_high={self.vdd if inject else 0!r} start={START_NS:g}n")
-        lines = [parameters, f".include {ROOT}/benches/model_channel.spice"]
+        lines = [parameters, f".include {ROOT}/benches/model_channel.spice",
+                 *parameter_lines(self.setting)]
         if self.nodesets:
             lines.append(f".include {self.nodesets}")
         return self.ngspice(name, lines + [".control", *analysis, ".endc"])
 
     def settle(self):
-        """Operating point once, kept as nodesets so that every transient starts from it."""
-        self.channel("settle", 0, 0, CALIBRATION_LEVELS[0], False, ["op", "print all > settle.txt"])
+        """Operating point once, kept as nodesets so that every transient starts from it.
+
+        It is taken at code 63, where vth lies far over vt. At code 0 the comparator rests at its
+        balance, and at ss_cold the operating point fell back to a transient one.
+        """
+        self.channel("settle", 63, 0, CALIBRATION_LEVELS[0], False, ["op", "print all > settle.txt"])
         voltages = read_operating_point(os.path.join(self.folder, "settle.txt"))
         path = os.path.join(self.folder, "settle.nodeset")
         with open(path, "w") as handle:
@@ -279,13 +320,18 @@ class Runs:
     def pulse_fires(self, step, times, pulse, vt_rest, threshold):
         name = f"pulse{step:02d}"
         points = " ".join(f"{200e-9 + t:.4g} {vt_rest + v:.6g}" for t, v in zip(times, pulse))
+        # The fixture's operating point can hold the one-shot at its unstable balance, from
+        # which the first small step fires it, so a 20 ns level over the threshold fires it
+        # once on purpose at 21 ns; it has rearmed well before the pulse.
+        kick = threshold + KICK_OVERDRIVE
         text = self.ngspice(name, [
             f".include {ROOT}/benches/disc_fixture.spice",
             ".control",
             "* the model's vt is the TIA's node itself, so the fixture's 20 kOhm goes",
             "alter rsignal = 100",
             f"alter vthreshold dc = {threshold!r}",
-            f"alter @vsignal[pwl] = [ 0 {vt_rest!r} 200n {vt_rest!r} {points} ]",
+            f"alter @vsignal[pwl] = [ 0 {vt_rest!r} 20n {vt_rest!r} 21n {kick!r} 40n {kick!r} "
+            f"41n {vt_rest!r} 200n {vt_rest!r} {points} ]",
             *transient_lines(0.05, 250, 200 - LEAD_NS, start_ns=150),
             "meas tran top max v(hit) from=190n",
             "let fired = top gt 0.5 * v(vdd_block)[0]",
@@ -317,12 +363,25 @@ class Model:
         return result.stdout
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--large", action="store_true",
+                        help="the large-SiPM setting; compares the 1 p.e. peak only")
+    parser.add_argument("--csipm", choices=sorted(SIPM_VARIANTS), default="35p",
+                        help="the SiPM variant; other than 35p compares the 1 p.e. peak only")
+    return parser.parse_args(argv)
+
+
 def main(argv=None):
-    argparse.ArgumentParser().parse_args(argv)
+    options = arguments(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
-        runs = Runs(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                    float(os.environ["SIGNOFF_VDD"]))
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        if options.large or options.csipm != "35p":
+            return peak_comparison(folder, header, netlist, vdd, options.large,
+                                   SIPM_VARIANTS[options.csipm])
+        runs = Runs(folder, header, netlist, vdd)
 
         # BLOCKS AND TRANSISTOR CHANNEL
         # The three chains share no figure, so they run side by side.
@@ -352,11 +411,7 @@ def main(argv=None):
                 chain.result() for chain in chains]
 
         parameters = model_parameters(conveyor, injector, dac, disc)
-        parameters.update(fit_admittance(*read_spectrum(os.path.join(folder, "admittance.txt"))))
-        parameters.update(fit_transimpedance(*read_spectrum(os.path.join(folder, "transimpedance.txt"))))
-        print("fits: " + ", ".join(f"{key} {parameters[key]:.5g}" for key in
-                                   ("cin", "gm1", "regulator_a0", "regulator_tau", "tia_gain",
-                                    "tia_zero", "tia_f0", "tia_q")), file=sys.stderr)
+        parameters.update(conveyor_fits(folder))
         parameters["tp_level_v"] = level
 
         # DISCRIMINATOR AGAINST THE MODEL'S PULSE
@@ -390,6 +445,39 @@ def main(argv=None):
     except (ScanError, SearchError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model scan failed: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def peak_comparison(folder, header, netlist, vdd, large, sipm):
+    """The 1 p.e. peak of the model against the transistors' with that setting and SiPM. The
+    code search and the discriminator runs are left out, since they belong to the default."""
+    setting = {"large": int(large), "csipm": sipm["csipm"]}
+    runs = Runs(folder, header, netlist, vdd, setting)
+
+    # CONVEYOR AND TRANSISTOR CHANNEL
+    def conveyor_chain():
+        return runs.block("conveyor", "model_conveyor.spice", CONVEYOR_FIGURES,
+                          {"threshold": 0.072, **setting})
+
+    def channel_chain():
+        runs.settle()
+        return runs.peak("photon", 2.0, CALIBRATION_LEVELS[0], False)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        chains = [pool.submit(chain) for chain in (conveyor_chain, channel_chain)]
+        conveyor, peak = [chain.result() for chain in chains]
+
+    # MODEL PEAK
+    parameters = {"vt_rest": conveyor["vt_rest_mv"] * 1e-3, "noise_rms": conveyor["noise_uv"] * 1e-6,
+                  **conveyor_fits(folder)}
+    parameters = setting_parameters(parameters, large)
+    parameters.update({key: sipm[key] for key in ("sipm_cells", "sipm_cgrid")})
+    output = Model(folder).run(parameters, "+peak_only", *(["+large"] if large else []))
+    model_peak = read_figures(output, ["model_peak_mv"])["model_peak_mv"]
+
+    print(f"transistor_peak_mv = {peak * 1e3:.4f}")
+    print(f"model_peak_mv = {model_peak:.4f}")
+    print(f"peak_error_pct = {peak_error_pct(model_peak * 1e-3, peak):.3f}")
     return 0
 
 

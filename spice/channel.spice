@@ -5,8 +5,8 @@
 * (clamp_drive and clamp_gate). Keep the two alike. A deck that uses frontend_open must
 * also hold a frontend or a channel, since the deck's cells are found by the listed name disc.
 
-.subckt frontend in sense vfb_core vfb_servo tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss
-xcore in sense vfb_core out vt vdd vss nb1 pb1 nb2 core
+.subckt frontend in sense vfb_core vfb_servo tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss large
+xcore in sense vfb_core out vt vdd vss nb1 pb1 nb2 large core
 xservo out vfb_servo vdd vss nbs servo
 xinjector in tp inject vdd vss injector
 xthdac code5 code4 code3 code2 code1 code0 vth vdd vss pb3 nb3 thdac
@@ -20,8 +20,8 @@ cw_vth vth vss 20f
 cw_hit hit vss 10f
 .ends frontend
 
-.subckt frontend_open in sense vfb_core vfb_servo clamp_drive clamp_gate tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss
-xcore in sense vfb_core out vt vdd vss nb1 pb1 nb2 core
+.subckt frontend_open in sense vfb_core vfb_servo clamp_drive clamp_gate tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss large
+xcore in sense vfb_core out vt vdd vss nb1 pb1 nb2 large core
 xservo out vfb_servo vdd vss nbs servo
 xinjector in tp inject vdd vss injector
 xthdac code5 code4 code3 code2 code1 code0 vth vdd vss pb3 nb3 thdac
@@ -34,6 +34,6 @@ cw_vth vth vss 20f
 cw_hit hit vss 10f
 .ends frontend_open
 
-.subckt channel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss
-xfrontend in in vfb vfb tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss frontend
+.subckt channel in tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss large
+xfrontend in in vfb vfb tp inject code5 code4 code3 code2 code1 code0 hit iref vdd vss large frontend
 .ends channel

@@ -1,4 +1,4 @@
-.subckt core in sense vfb out vt vdd vss nb1 pb1 nb2
+.subckt core in sense vfb out vt vdd vss nb1 pb1 nb2 large
 
 * REGULATED COMMON GATE
 * M1 in moderate inversion near 2.5 uA/um: gm about 3 mS at 150 uA with body effect
@@ -8,8 +8,34 @@ xm1 out g1 in vss sg13_lv_nmos w=60u l=0.3u ng=12
 xm2 g1 sense vss vss sg13_lv_nmos w=240u l=0.5u ng=48
 * IB2, 150 uA from pb1, L = 2 um for the regulator gain and a lower gm for its noise
 xib2 g1 pb1 vdd vdd sg13_lv_pmos w=112u l=2u ng=56
-* C12, dominant pole of the regulation loop, about 1 pF with Cgs1 and Cgd2
-xc12 g1 vss cap_cmim w=22u l=22u
+* C12, dominant pole of the regulation loop, about 1 pF with Cgs1, Cgd2 and the second
+* IB2's and M2's drains, which took the place of a 22 um square
+xc12 g1 vss cap_cmim w=18u l=18u
+
+* LARGE-SIPM SETTING
+* large high adds a second IB2 and a second M2 at the same densities, so V(in) and IB2's
+* headroom hold while the regulator's current and gm2 double. Its series noise, which the
+* 320 pF array turns into current, falls by about a square root of two.
+* Second M2, as M2. Switched at its source, which floats up when off, so that its gate
+* loads in little in the default setting.
+xm2b g1 sense m2b_source vss sg13_lv_nmos w=240u l=0.5u ng=48
+* About 13 Ohm, 5 % degeneration at gm2
+xm2b_switch m2b_source large vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+* Second IB2, as IB2. On pb1 at all times and switched at its drain, since switching its
+* gate instead drew 0.9 pC from the filtered pb1 line, which then took 30 us to settle.
+xib2b ib2b_drain pb1 vdd vdd sg13_lv_pmos w=112u l=2u ng=56
+* Drain switch, 25 to 60 mV at 150 uA over the corners, which the second IB2's headroom
+* takes. A wider one loads g1 and slows the loop in both settings.
+xib2b_switch g1 large_n ib2b_drain vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xlarge_inv_n large_n large vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlarge_inv_p large_n large vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlarge_buf_n large_buf large_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlarge_buf_p large_buf large_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+* CHARGE COMPENSATION
+* When the switch closes, the second IB2's drain falls about 0.6 V, and the change of its
+* channel and Cgd pulls about 0.15 pC from pb1 (35 mV there). A capacitor from the
+* buffered bit puts back about as much, so the line moves a few mV and settles in 1 us.
+xcompensation large_buf pb1 cap_cmim w=10u l=10u
 
 * INPUT SINK
 * 2 um fingers as in the nb1 reference, so the density carries over

@@ -229,3 +229,155 @@ def test_peak_step_runs_past_the_hit(tmp_path, monkeypatch):
     with pytest.raises(ScanError, match="without a hit"):
         runs.peak("photon", 2.0, 0.02, False)
     assert not any("v(hit)" in line for line in analyses[0] if line.startswith("stop"))
+
+
+# LARGE-SIPM SETTING
+
+def test_sipm_variants_follow_the_bench():
+    text = open(os.path.join(model_scan.ROOT, "benches", "sipm.spice")).read()
+    assert ".param ncells = {csipm > 100p ? 3600 : 394}" in text
+    assert ".param cgrid = {csipm > 100p ? 6.8p : 0.74p}" in text
+    assert model_scan.SIPM_VARIANTS["320p"] == {"csipm": 320e-12, "sipm_cells": 3600, "sipm_cgrid": 6.8e-12}
+    assert model_scan.SIPM_VARIANTS["35p"] == {"csipm": 35e-12, "sipm_cells": 394, "sipm_cgrid": 0.74e-12}
+
+
+def full_setting(scale=1.0):
+    return {name: scale * (index + 1) for index, name in enumerate(model_scan.SETTING_PARAMETERS)}
+
+
+def test_setting_parameters_named_for_each_setting():
+    parameters = {**full_setting(), "sipm_cells": 3600}
+    large = model_scan.setting_parameters(parameters, True)
+    assert large["gm1_large"] == parameters["gm1"] and large["noise_rms_large"] == parameters["noise_rms"]
+    assert large["sipm_cells"] == 3600
+    assert not set(model_scan.SETTING_PARAMETERS) & set(large)
+    assert model_scan.setting_parameters(parameters, False) == parameters
+
+
+@pytest.mark.parametrize("large", [False, True])
+def test_setting_parameter_missing_fails(large):
+    parameters = full_setting()
+    del parameters["tia_zero"]
+    with pytest.raises(ScanError, match="tia_zero"):
+        model_scan.setting_parameters(parameters, large)
+
+
+def test_options():
+    assert not model_scan.arguments([]).large
+    assert model_scan.arguments([]).csipm == "35p"
+    options = model_scan.arguments(["--large", "--csipm", "320p"])
+    assert options.large and options.csipm == "320p"
+    for wrong in (["--csipm", "32p"], ["--csipm"], ["--big"]):
+        with pytest.raises(SystemExit):
+            model_scan.arguments(wrong)
+
+
+def recorded_decks(runs, monkeypatch):
+    decks = {}
+
+    def ngspice(name, lines):
+        decks[name] = lines
+        return "vt_rest_mv = 53\nin_rest_mv = 255\nnoise_uv = 1000\n"
+    monkeypatch.setattr(runs, "ngspice", ngspice)
+    return decks
+
+
+def test_setting_follows_the_bench_defaults(tmp_path, monkeypatch):
+    # ngspice keeps the last value of a parameter, so the bench's large=0 must come first
+    runs = model_scan.Runs(str(tmp_path), "header.spice", "cells.spice", 1.2, {"large": 1, "csipm": 3.2e-10})
+    decks = recorded_decks(runs, monkeypatch)
+    runs.block("conveyor", "model_conveyor.spice", model_scan.CONVEYOR_FIGURES,
+               {"threshold": 0.072, "large": 1, "csipm": 3.2e-10})
+    lines = decks["conveyor"]
+    assert lines[0].endswith("benches/model_conveyor.spice")
+    assert lines[1:] == [".param threshold=0.072", ".param large=1", ".param csipm=3.2e-10"]
+    runs.channel("photon", 63, 2.0, 0.02, False, ["op"])
+    lines = decks["photon"]
+    include = next(i for i, line in enumerate(lines) if line.endswith("benches/model_channel.spice"))
+    assert lines[include + 1:include + 3] == [".param large=1", ".param csipm=3.2e-10"]
+
+
+def test_default_channel_deck_sets_nothing_more(tmp_path, monkeypatch):
+    runs = model_scan.Runs(str(tmp_path), "header.spice", "cells.spice", 1.2)
+    decks = recorded_decks(runs, monkeypatch)
+    runs.channel("photon", 63, 2.0, 0.02, False, ["op"])
+    assert not any("large" in line or "csipm" in line for line in decks["photon"])
+
+
+class FakeModel:
+    runs = []
+    output = "model_peak_mv = 36.3000\nmodel_lsb_mv = 3.7954\n"
+
+    def __init__(self, folder):
+        pass
+
+    def run(self, parameters, *options):
+        FakeModel.runs.append((parameters, options))
+        return FakeModel.output
+
+
+def fake_peak_runs(tmp_path, monkeypatch, transistor_peak=0.033):
+    for name, values in (("admittance.txt", admittance(1.3e-12, 7.5e-3, 5.5, 4.5e-9)),
+                         ("transimpedance.txt", transimpedance(3900, -0.39e-9, 102e6, 0.535))):
+        (tmp_path / name).write_text("".join(f"{f:e} {v.real:e} {v.imag:e}\n"
+                                             for f, v in zip(FREQUENCY, values)))
+    blocks = []
+
+    def block(self, name, bench, names, parameters=None):
+        blocks.append((bench, parameters, self.setting))
+        return {"vt_rest_mv": 53.0, "in_rest_mv": 255.0, "noise_uv": 1077.0}
+    monkeypatch.setattr(model_scan.Runs, "block", block)
+    monkeypatch.setattr(model_scan.Runs, "settle", lambda self: None)
+    monkeypatch.setattr(model_scan.Runs, "peak", lambda self, name, fire, tp, inject: transistor_peak)
+    monkeypatch.setattr(model_scan, "Model", FakeModel)
+    FakeModel.runs = []
+    for key, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                       ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(key, value)
+    return blocks
+
+
+def test_large_peak_known_answer(tmp_path, monkeypatch, capsys):
+    blocks = fake_peak_runs(tmp_path, monkeypatch)
+    assert model_scan.main(["--large", "--csipm", "320p"]) == 0
+    printed = model_scan.read_figures(capsys.readouterr().out,
+                                      ["transistor_peak_mv", "model_peak_mv", "peak_error_pct"])
+    assert printed == {"transistor_peak_mv": 33.0, "model_peak_mv": 36.3, "peak_error_pct": 10.0}
+
+    # only the conveyor among the blocks, in the large setting with the 320 pF SiPM
+    assert [bench for bench, _, _ in blocks] == ["model_conveyor.spice"]
+    assert blocks[0][1]["large"] == 1 and blocks[0][1]["csipm"] == 320e-12
+    assert blocks[0][2] == {"large": 1, "csipm": 320e-12}
+
+    (parameters, options), = FakeModel.runs
+    assert "+large" in options and "+peak_only" in options
+    assert parameters["gm1_large"] == pytest.approx(7.5e-3, rel=1e-6)
+    assert parameters["tia_gain_large"] == pytest.approx(3900, rel=1e-6)
+    assert parameters["noise_rms_large"] == pytest.approx(1077e-6)
+    assert parameters["vt_rest_large"] == pytest.approx(53e-3)
+    assert parameters["sipm_cells"] == 3600 and parameters["sipm_cgrid"] == 6.8e-12
+    assert "gm1" not in parameters
+
+
+def test_320p_in_the_default_setting(tmp_path, monkeypatch, capsys):
+    blocks = fake_peak_runs(tmp_path, monkeypatch)
+    assert model_scan.main(["--csipm", "320p"]) == 0
+    assert blocks[0][2] == {"large": 0, "csipm": 320e-12}
+    (parameters, options), = FakeModel.runs
+    assert "+large" not in options
+    assert parameters["gm1"] == pytest.approx(7.5e-3, rel=1e-6) and "gm1_large" not in parameters
+
+
+@pytest.mark.parametrize("output", ["model_lsb_mv = 3.7954\n", "model_peak_mv = nan\n", ""])
+def test_large_peak_without_model_figure_fails(tmp_path, monkeypatch, capsys, output):
+    fake_peak_runs(tmp_path, monkeypatch)
+    monkeypatch.setattr(FakeModel, "output", output)
+    assert model_scan.main(["--large", "--csipm", "320p"]) == 1
+    assert "peak_error_pct" not in capsys.readouterr().out
+
+
+def test_large_peak_without_spectrum_fails(tmp_path, monkeypatch, capsys):
+    fake_peak_runs(tmp_path, monkeypatch)
+    (tmp_path / "transimpedance.txt").unlink()
+    assert model_scan.main(["--large", "--csipm", "320p"]) == 1
+    assert "missing" in capsys.readouterr().err

@@ -122,7 +122,7 @@ def test_one_pe_is_200_fc():
 def whole_range_charge(threshold):
     """The charge that halving from zero to the top finds, as the first search did."""
     fires = lambda charge: charge >= threshold  # noqa: E731
-    firing, quiet = threshold_search.narrow(fires, 1.6, 0.0, 0.01)
+    firing, quiet = threshold_search.narrow(fires, 1.6, 0.0, threshold_search.CHARGE_RESOLUTION_PE)
     return (firing + quiet) / 2
 
 
@@ -168,13 +168,13 @@ def test_charge_search_finds_the_threshold(threshold, guess):
         return charge >= threshold
 
     found = threshold_search.lowest_firing_charge(fires, guess)
-    assert abs(found - threshold) <= 0.005
+    assert abs(found - threshold) <= 0.0125 + 1e-9
     assert found == pytest.approx(whole_range_charge(threshold), abs=1e-9)
     assert len(asked) <= 13
 
 
 @pytest.mark.parametrize("threshold", [0.401, 0.45, 0.5219, 0.599])
-def test_charge_search_inside_its_first_bracket_takes_seven_runs(threshold):
+def test_charge_search_inside_its_first_bracket_takes_five_runs(threshold):
     asked = []
 
     def fires(charge):
@@ -182,7 +182,7 @@ def test_charge_search_inside_its_first_bracket_takes_seven_runs(threshold):
         return charge >= threshold
 
     threshold_search.lowest_firing_charge(fires, 0.5)
-    assert len(asked) == 7
+    assert len(asked) == 5
 
 
 def test_charge_search_fails_when_the_top_is_quiet():
@@ -349,7 +349,7 @@ def test_code_search_prints_the_highest_firing_code(fake_ngspice, capsys):
 def test_charge_search_prints_the_threshold(fake_ngspice, capsys):
     assert threshold_search.main(["charge", "--code", "5"]) == 0
     found = float(figures(capsys.readouterr().out)["threshold_pe"])
-    assert abs(found - 0.55) <= 0.005
+    assert abs(found - 0.55) <= 0.0125 + 1e-9
 
 
 def test_firing_steps_end_on_the_hit(fake_ngspice, capsys):
