@@ -71,6 +71,23 @@ $(RECORDS): build
 	@{ echo "Written by 'make $@' (signoff sim $(CONFIG) $@ --corner $(RECORD_CORNERS)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
 	  signoff sim $(CONFIG) $@ --corner $(RECORD_CORNERS) --out build/signoff/records/$@; } > doc/records/$@.txt 2>&1; status=$$?; cat doc/records/$@.txt; exit $$status
 
+# BOTH SETTINGS
+# The jitter bench with the 35 pF SiPM in the large setting and with the 320 pF SiPM in the
+# default one, at the four locked corners, for the datasheet's comparison of the settings.
+# Not part of CI.
+SETTINGS_RECORD ?= doc/records/settings.txt
+SETTINGS_OUT ?= build/signoff/records/settings
+
+.PHONY: settings
+
+settings: build
+	@mkdir -p $(dir $(SETTINGS_RECORD))
+	@( echo "Written by 'make settings' (signoff sim $(CONFIG) jitter --corner $(PLOT_CORNERS) with --at large=1 and with --at csipm=320p --at large=0), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
+	  status=0; \
+	  signoff sim $(CONFIG) jitter --corner $(PLOT_CORNERS) --at large=1 -j $(CORES) --out $(SETTINGS_OUT)/large_35p || status=1; \
+	  signoff sim $(CONFIG) jitter --corner $(PLOT_CORNERS) --at csipm=320p --at large=0 -j $(CORES) --out $(SETTINGS_OUT)/default_320p || status=1; \
+	  exit $$status ) > $(SETTINGS_RECORD) 2>&1; status=$$?; cat $(SETTINGS_RECORD); exit $$status
+
 # DATASHEET PLOTS
 # doc/img/*.png are written by this target from the curves and thdac_block benches at the
 # four locked corners, and doc/img/core_layout.png by core-png. thdac_block runs without its
