@@ -106,18 +106,18 @@ plots: build core-png
 
 # CROSSED CORNERS
 # Every channel bench and each block's shortest bench at the corners that
-# corners/crossed.toml adds to the locked four, then the large setting's benches.
-# Not part of CI. Each bench is a signoff sim of its own, so the record holds every
-# bench's figures and failures, and the target fails at the end if any did. A bench
-# joins the record by its name in one of the lists, a large-setting run as
-# BENCH:PARAMETER=VALUE[,PARAMETER=VALUE].
+# corners/crossed.toml adds to the locked four. Not part of CI. Each bench is a
+# signoff sim of its own, so the record holds every bench's figures and failures,
+# and the target fails at the end if any did. A bench joins the record by its name
+# in one of the two lists. signoff sim runs each bench with the parameters of every
+# row that names it too, so the large setting's jitter, loops, input impedance and
+# pulse train come with the default setting's.
 CROSSED_CONFIG := corners/crossed.toml
 CROSSED_CORNERS := ss_cold_high,ff_hot_low,ff_hot_high,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_hot_bcs,ff_cold_wcs
-CROSSED_CHANNEL_BENCHES := jitter zin pulse_train peak input_clamp two_pulse startup stability stability_disc
+CROSSED_CHANNEL_BENCHES := jitter zin pulse_train peak input_clamp two_pulse startup stability stability_disc \
+	setting_change
 CROSSED_BLOCK_BENCHES := injcal thdac_block disc_block disc_release bias_block
 CROSSED_BENCHES := $(CROSSED_CHANNEL_BENCHES) $(CROSSED_BLOCK_BENCHES)
-CROSSED_LARGE_RUNS := jitter:csipm=320p stability:large=1 zin:large=1 setting_change:csipm=320p \
-	pulse_train:csipm=320p,large=1,own_code=1
 CROSSED_OUT ?= build/signoff/crossed
 CROSSED_RECORD ?= doc/records/crossed.txt
 CROSSED_CORES ?= 3
@@ -126,14 +126,10 @@ CROSSED_CORES ?= 3
 
 crossed: build
 	@mkdir -p $(dir $(CROSSED_RECORD))
-	@( echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) BENCH --corner $(CROSSED_CORNERS) --samples 0, for each of $(CROSSED_BENCHES), and with --at for $(CROSSED_LARGE_RUNS)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
+	@( echo "Written by 'make crossed' (signoff sim $(CROSSED_CONFIG) BENCH --corner $(CROSSED_CORNERS) --samples 0, for each of $(CROSSED_BENCHES)), $(RECORD_SOURCE), $$(date -u +%Y-%m-%d)."; \
 	  status=0; \
 	  for bench in $(CROSSED_BENCHES); do \
 	    signoff sim $(CROSSED_CONFIG) $$bench --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT)/$$bench || { echo "$$bench: signoff sim exited with $$?"; status=1; }; \
-	  done; \
-	  for run in $(CROSSED_LARGE_RUNS); do \
-	    bench=$${run%%:*}; setting=$$(echo $${run#*:} | sed 's/,/ --at /g'); \
-	    signoff sim $(CROSSED_CONFIG) $$bench --at $$setting --corner $(CROSSED_CORNERS) --samples 0 -j $(CROSSED_CORES) --out $(CROSSED_OUT)/$$bench-large || { echo "$$bench --at $$setting: signoff sim exited with $$?"; status=1; }; \
 	  done; exit $$status ) > $(CROSSED_RECORD) 2>&1; status=$$?; cat $(CROSSED_RECORD); exit $$status
 
 # LAYOUT

@@ -30,7 +30,7 @@ Block diagram
                                                                       hit --> [scan] --> code, inject, result
      iref --> [bias] --> filtered bias lines to every block
 
-The core (conveyor, Cc, TIA and R_T) is drawn. It measures 12,893 um2.
+The core (conveyor, Cc, TIA and R_T) is drawn. It measures 16,660 um2.
 
 .. image:: img/core_layout.png
    :width: 500
@@ -57,7 +57,7 @@ The scan logic (rtl/scan.sv) sits beside the channel on the same supply and driv
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``.ci/run`` on a clean clone (commit 23b8f06, 2026-12-21),
+Every figure below comes from one ``.ci/run`` on a clean clone (commit d0b06a4, 2026-12-21),
 which ran ``signoff run`` on each configuration in signoff/ and ended SIGNOFF PASS for all
 three. The channel rows ran on the core as extracted by Magic from the drawn layout
 (capacitance only) with the other five blocks as hand-written SPICE. Sign-off's own table calls
@@ -82,17 +82,17 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - Source
    * - jitter, 1 p.e. from 35 pF at code 5 (ps)
      - at most 80
-     - 33.8
-     - 32.5
-     - 42.6
-     - 28.2
+     - 34.9
+     - 33.4
+     - 43.7
+     - 29.5
      - extracted core, .noise over slew
    * - zin, input impedance at 10 MHz (Ohm)
      - at most 40
-     - 24.1
-     - 23.8
-     - 33.3
-     - 19.2
+     - 25.1
+     - 24.4
+     - 34.3
+     - 20.1
      - extracted core
    * - pulse_hits, eight 1 p.e. pulses at 600 kHz
      - exactly 8
@@ -110,14 +110,14 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - extracted core, seeded noise estimate
    * - offset, threshold sigma before trim (p.e.)
      - at most 0.25
-     - 0.080
+     - 0.078
      -
      -
      -
      - extracted core, 30 mismatch samples
    * - power (mW)
      - at most 0.9
-     - 0.505
+     - 0.517
      -
      -
      -
@@ -138,47 +138,47 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - extracted core with co-simulated logic
    * - stability_rcg, worst of three loads (deg)
      - at least 45
-     - 57.6
-     - 60.7
-     - 61.9
-     - 54.0
+     - 57.1
+     - 60.1
+     - 61.2
+     - 53.8
      - extracted core
    * - stability_servo, worst of three loads (deg)
      - at least 45
-     - 76.7
-     - 76.4
-     - 78.0
-     - 74.4
+     - 75.4
+     - 75.2
+     - 76.9
+     - 73.1
      - extracted core
    * - startup, settling after the supply ramp (us)
      - at most 50
-     - 6.3
-     - 8.8
-     - 7.9
-     - 3.0
+     - 7.8
+     - 11.8
+     - 10.4
+     - 4.6
      - extracted core
    * - scan_agreement, model scan against transistors (codes)
      - at most 2
      - 1
-     - 1
      - 0
-     - 1
+     - 0
+     - 0
      - model against extracted core
    * - model_peak, 1 p.e. peak at vt, model against transistors (%)
      - at most 10
-     - 1.26
-     - 0.30
-     - 0.75
-     - 2.33
+     - 0.96
+     - 0.02
+     - 0.47
+     - 1.82
      - model against extracted core
    * - model_peak_close (stretch, %)
      - at most 5
-     - 1.26
-     - 0.30
-     - 0.75
-     - 2.33
+     - 0.96
+     - 0.02
+     - 0.47
+     - 1.82
      - model against extracted core
-   * - logic_bench, failures of 35 cases
+   * - logic_bench, failures of 42 cases
      - none
      - 0
      -
@@ -201,21 +201,21 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - routed netlist
    * - slack_slow, slack_fast (ns), 5 % derate
      - not negative
-     - 0.241, 0.101
+     - 0.253, 0.106
      -
      -
      -
      - routed netlist, slow and fast libraries
-   * - jitter_320p, 1 p.e. from 320 pF (stretch, ps)
+   * - jitter_320p, 1 p.e. from 320 pF in the large setting (stretch, ps)
      - at most 200
-     - 205.7, missed
+     - 130.3
      -
      -
      -
      - extracted core
 
-The 320 pF stretch row is missed by 6 ps. doc/failures.rst gives the noise analysis and the
-attempts so far.
+The 320 pF row runs in the large-SiPM setting, which the jitter bench takes for the 320 pF
+array. The section on that setting below gives its rows at every corner.
 
 .. list-table:: Rows of our own
    :header-rows: 1
@@ -238,13 +238,13 @@ attempts so far.
    * - zin_low_supply, vdd 30 mV under 1.08 V (Ohm)
      - at most 40
      -
-     - 25.3
-     - 34.2
+     - 25.7
+     - 35.1
      -
      - extracted core
    * - input_clamp, lowest ``in`` in a 511 keV LYSO pulse (mV)
      - at least -300
-     - -160
+     - -161
      - -79
      - -196
      - -148
@@ -270,7 +270,7 @@ attempts so far.
      - 2, 2
      - 2, 2
      - extracted core
-   * - scan_threshold_write, scan_live_valid, scan_dead_valid, scan_stuck_valid
+   * - scan_threshold_write, scan_large_write, scan_live_valid, scan_dead_valid, scan_stuck_valid
      - as the logic requires
      - met
      -
@@ -290,8 +290,8 @@ Row                                                         Limit           Valu
 disc_ramp_hot, hits from one slow crossing                  exactly 1       1 at ff_hot, sf_hot and fs_hot
 disc_level_hot, hits from a level held 10 us                exactly 1       1 at ff_hot, sf_hot and fs_hot
 pulse_hits_hot, eight 1 p.e. pulses at 600 kHz              exactly 8       8 at ff_hot_low, ff_hot and fs_hot_low
-peak_hot, 1 p.e. peak at ``vt`` (mV)                        at least 35     35.6, 38.1 and 35.5
-input_clamp_hot, lowest ``in`` in a 511 keV pulse (mV)      at least -300   -268, -260 and -254
+peak_hot, 1 p.e. peak at ``vt`` (mV)                        at least 35     35.2, 37.8 and 35.1
+input_clamp_hot, lowest ``in`` in a 511 keV pulse (mV)      at least -300   -269, -260 and -254
 two_pulse_code2_hot, two_pulse_code3_hot                    exactly 2       2 at ff_hot, sf_hot and fs_hot
 two_pulse_code3_mismatch, 30 samples at each corner         exactly 2       2 in all 60, at ff_hot and sf_hot
 ==========================================================  ==============  =====================================
@@ -301,17 +301,146 @@ The model_scan bench also gives, in the same run:
 ============================================  ======  ========  ========  ========
 Figure                                        tt      ss_cold   ss_hot    ff_cold
 ============================================  ======  ========  ========  ========
-1 p.e. peak at vt, transistors (mV)           42.3    44.9      43.0      41.0
-1 p.e. peak at vt, model (mV)                 41.8    44.8      42.6      40.1
-tp level of the 1 p.e.-equivalent (mV)        48.0    47.0      52.3      46.9
-threshold code of that charge, transistors    10      10        9         10
-the same from the model's scan                9       9         9         9
-overdrive a 1 p.e. pulse needs (mV)           5.79    6.02      6.34      5.82
+1 p.e. peak at vt, transistors (mV)           42.0    44.6      42.5      40.7
+1 p.e. peak at vt, model (mV)                 41.6    44.6      42.3      40.0
+tp level of the 1 p.e.-equivalent (mV)        48.7    47.4      52.6      47.8
+threshold code of that charge, transistors    10      9         9         10
+the same from the model's scan                9       9         9         10
+overdrive a 1 p.e. pulse needs (mV)           5.63    6.02      6.18      5.82
 ============================================  ======  ========  ========  ========
 
-The tp level's sensitivity is 2.13 % of the 1 p.e. peak per mV at tt (injcal bench,
+The tp level's sensitivity is 2.10 % of the 1 p.e. peak per mV at tt (injcal bench,
 ``signoff sim signoff/lewrgc.toml injcal --corner tt`` on 2026-12-21, extracted core), so a
 tester should hold ``tp`` to about 0.5 mV for 1 % of charge.
+
+Large-SiPM setting
+------------------
+
+A 320 pF array turns the regulator's series noise into current through its own capacitance,
+and that noise sets the jitter. The ``large`` bit (``thr_large``, written with the threshold
+code) adds a second IB2 and a second M2, equal to the first, so the regulator's current and
+gm2 double at the same densities while V(in) and IB2's headroom stay as they are. The second
+M2 is switched at its source and the second IB2 at its drain, and a capacitor from the buffered
+bit to pb1 returns the charge that the switched drain moves on that filtered line. The setting
+costs 0.16 mW and is meant for the 320 pF array, where its jitter at the half-peak code is
+130 ps at tt against 206.4 ps in the default setting (``make settings``, below). Use it with the
+threshold at the code nearest half of the 1 p.e. peak: 4 at tt and ss_cold, 3 at ss_hot and 5
+at ff_cold.
+
+The rows below come from the CI run above, on the extracted core. The settling time is the
+time after a write of the bit until ``vt`` stays within 1 mV and ``in``, ``out`` and ``vth``
+within 10 mV of their new levels, with the 320 pF SiPM idle at code 4, for the larger of
+setting and clearing the bit.
+
+.. list-table:: Rows of the large setting
+   :header-rows: 1
+   :widths: 28 12 10 10 10 10 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - jitter_320p_corners, 1 p.e. from 320 pF at the half-peak code (ps)
+     - at most 200
+     - 130.3
+     - 122.4
+     - 161.9
+     - 111.1
+     - extracted core, .noise over slew
+   * - the half-peak code there, and the 1 p.e. peak (mV)
+     -
+     - 4, 31.0
+     - 4, 33.0
+     - 3, 29.0
+     - 5, 31.7
+     - extracted core
+   * - power_large (mW)
+     - at most 0.9
+     - 0.673
+     -
+     -
+     -
+     - extracted core
+   * - stability_rcg_large, worst of three loads (deg)
+     - at least 45
+     - 54.4
+     - 56.7
+     - 58.1
+     - 51.3
+     - extracted core
+   * - stability_servo_large, worst of three loads (deg)
+     - at least 45
+     - 75.6
+     - 75.1
+     - 76.9
+     - 73.5
+     - extracted core
+   * - zin_large, input impedance at 10 MHz (Ohm)
+     - at most 40
+     - 20.9
+     - 21.6
+     - 29.2
+     - 16.4
+     - extracted core
+   * - pulse_large, pulse_large_quiet, eight pulses from 320 pF, then 2 us without input
+     - 8, none
+     - 8, 0
+     - 8, 0
+     - 8, 0
+     - 8, 0
+     - extracted core, seeded noise estimate
+   * - setting_settle, settling after a change of setting (us)
+     - at most 20
+     - 0.63
+     - 0.52
+     - 0.73
+     - 0.62
+     - extracted core
+   * - setting_quiet, hits after settling
+     - none
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - model_peak_large, 1 p.e. peak from 320 pF, model against transistors (%)
+     - at most 10
+     - 1.69
+     -
+     -
+     -
+     - model against extracted core
+
+The two settings side by side, from the same run unless named. The phase margins are those
+of the regulation loop with no SiPM, the 35 pF SiPM and the 320 pF SiPM, then the servo's
+worst of the three.
+
+=================================================  ==================  ==================  ==================  ==================
+Figure                                             tt                  ss_cold             ss_hot              ff_cold
+                                                   default / large     default / large     default / large     default / large
+=================================================  ==================  ==================  ==================  ==================
+power (mW)                                         0.517 / 0.673
+jitter, 35 pF at code 5 (ps)                       34.9 / 27.4         33.4 / 26.7         43.7 / 34.7         29.5 / 22.9
+jitter, 320 pF at the half-peak code (ps)          206.4 / 130.3       189.6 / 122.4       252.6 / 161.9       165.5 / 111.1
+input impedance at 10 MHz (Ohm)                    25.1 / 20.9         24.4 / 21.6         34.3 / 29.2         20.1 / 16.4
+regulation loop, no SiPM (deg)                     57.1 / 54.4         60.1 / 56.7         61.2 / 58.1         53.8 / 51.3
+regulation loop, 35 pF (deg)                       64.4 / 60.3         66.8 / 62.9         70.8 / 66.8         59.8 / 55.7
+regulation loop, 320 pF (deg)                      90.7 / 96.6         90.7 / 98.5         93.7 / 104.6        88.2 / 90.4
+servo, worst of three loads (deg)                  75.4 / 75.6         75.2 / 75.1         76.9 / 76.9         73.1 / 73.5
+=================================================  ==================  ==================  ==================  ==================
+
+The 35 pF jitter in the large setting and the 320 pF jitter in the default one come from
+``make settings`` (doc/records/settings.txt, 2026-12-21, extracted core). The default setting
+misses the 320 pF limit of 200 ps at tt and ss_hot. The 35 pF SiPM gains from the large setting
+too, 27.4 ps against 34.9 ps at tt, for the same 0.16 mW.
+
+After a write of ``large`` the channel settles within 0.8 us at every locked corner, and the
+change itself gave one to three hits in that time (setting_change bench). Wait 2 us after a
+change of setting before taking hits, and discard any hit in that time. The bit holds through a
+scan, and reset returns the channel to the default setting.
 
 Discriminator hysteresis and release
 ------------------------------------
@@ -331,7 +460,7 @@ less the rest hysteresis. The release gap is the measured distance from the rest
 the release level at code 2, which also holds the comparator's early trip. Each figure is from
 ``signoff sim`` of that bench at that corner, with signoff/lewrgc.toml at the locked corners and
 signoff/hot.toml at the hot ones, on the extracted core with schematic blocks. The runs were
-repeated on 2026-12-21 and gave the same figures. ff_hot is ff at 1.32 V, sf_hot sf at 1.08 V
+repeated on the core with the large setting's devices (2026-12-21) and gave the same figures. ff_hot is ff at 1.32 V, sf_hot sf at 1.08 V
 and fs_hot fs at 1.32 V, all at 70 C.
 
 ==========================  ======  ========  ========  ========  ======  ======  ======
@@ -353,7 +482,8 @@ the widest hysteresis and the earliest trip, and the release gap is smallest the
 In the CI run, 30 mismatch samples at code 3 (``two_pulse_code3_mismatch`` in
 signoff/hot.toml) gave two hits in every sample at ff_hot and at sf_hot. Code 2 has no mismatch
 row yet. A recorded run of 30 samples at sf_hot with both codes (``signoff sim signoff/hot.toml
-two_pulse --corner sf_hot --samples 30 --at with_code2=1``, 2026-12-21) gave two hits at code 3
+two_pulse --corner sf_hot --samples 30 --at with_code2=1``, 2026-12-21, on the core before
+the large setting's devices were added) gave two hits at code 3
 in every sample, but at code 2 two samples rested tripped and gave none, two fired a third
 time as ``vt`` recovered from a pulse, and in one the transient stopped with "timestep too
 small" at 1.44 us. At sf_hot the release level lies only 1.6 mV over the
@@ -375,27 +505,27 @@ The 1 p.e. pulse from the 35 pF SiPM at ``vt``, with ``vth`` at code 5 and ``hit
 .. image:: img/zin.png
    :width: 500
 
-Input impedance against frequency, injector attached and SiPM removed. The dip near 1 MHz
-at tt and ff_cold is not a mode of the channel. A current into ``in`` moves ``out`` by kilo-ohms,
+Input impedance against frequency, injector attached and SiPM removed. The dip near 0.3 MHz
+at ff_cold is not a mode of the channel. A current into ``in`` moves ``out`` by kilo-ohms,
 and ``out`` reaches back to ``in`` by two paths of opposite sign. Through M1 it raises the
 impedance near the servo's crossover, and through the load's gate-drain capacitance onto the
 filtered pb1 line it moves IB2's current, which shifts V(in) by -0.29 to -0.33 V per V of pb1
-from 100 kHz to 10 MHz. Near 1 MHz the second path cancels the first. The ``make zin_paths``
-record gives, on the extracted core:
+from 100 kHz to 10 MHz. Where the second path cancels the first the curve dips. The ``make
+zin_paths`` record gives, on the extracted core:
 
 ========================================  ======  ========  ========  ========
 Figure                                    tt      ss_cold   ss_hot    ff_cold
 ========================================  ======  ========  ========  ========
-lowest impedance, 0.2 to 5 MHz (Ohm)      11.6    15.2      23.0      1.8
-at (MHz)                                  0.84    0.2       0.2       1.10
-highest with pb1 held (Ohm)               43.4    43.8      60.5      34.3
-highest with ``out`` held (Ohm)           15.3    13.3      18.9      13.4
+lowest impedance, 0.2 to 5 MHz (Ohm)      16.6    16.2      25.2      13.3
+at (MHz)                                  0.2     0.2       0.2       0.33
+highest with pb1 held (Ohm)               43.4    43.7      60.4      34.3
+highest with ``out`` held (Ohm)           14.6    12.6      18.0      12.9
 ========================================  ======  ========  ========  ========
 
-At the slow corners the two paths nearly balance and the curve has no dip, so its lowest
-value lies at the band's lower edge. With ``out`` held for AC the curve is flat, so both paths
+At tt and the slow corners the two paths nearly balance and the curve has no dip, so its
+lowest value lies at the band's lower edge. With ``out`` held for AC the curve is flat, so both paths
 run through ``out``. The servo keeps
-74 degrees or more of margin with each SiPM load (``stability_servo``), and in the ``make
+73 degrees or more of margin with each SiPM load (``stability_servo``), and in the ``make
 servo_kick`` record a 1 uA step into ``in`` moves ``vfb`` by 3.2 to 3.3 mV with a single turning point
 1 % over its final value, with the SiPM removed and with the 35 pF SiPM, at tt and ff_cold.
 

@@ -134,8 +134,8 @@ simulation that shows it before it was fixed.
      - The kick is a 1 V step with a 100 ps edge from a 50 Ohm tester source through a
        0.26 pF probe capacitor, and the record gives the ringing frequency and the decay of
        successive peaks.
-     - ``make kick`` at tt and ff_cold (doc/records/kick.txt, 2026-12-21): rings at 189 and
-       228 MHz, the second peak 0.14 and 0.15 of the first.
+     - ``make kick`` at tt and ff_cold (doc/records/kick.txt, 2026-12-21): rings at 181 and
+       213 MHz, the second peak 0.15 and 0.16 of the first.
    * - ``function_tt`` sat at 9, the lower edge of its band.
      - medium
      - The DAC unit was narrowed from 1.68 to 1.49 um, the middle of the widths that give 10
@@ -317,3 +317,19 @@ their figures.
      - medium
      - The test fires the one-shot once on purpose, 180 ns before the pulse.
      - ``scan_agreement`` and ``model_peak`` at every locked corner.
+   * - On the redrawn core the operating point held the one-shot's width timer at its
+       unstable balance in the default pulse train at tt, and the first noise step fired it:
+       9 hits from 8 pulses. At ss_cold the scan deck's first injections came before the
+       channel had settled from power-up, and it counted 7 of 8 at code 5.
+     - high
+     - The benches that count hits from an operating point start the one-shot armed, as after
+       power-up, and the scan deck starts its scan at 14.5 us instead of 8.5 us.
+     - ``pulse_hits``, ``two_pulse_code2``, ``two_pulse_code3``, ``setting_quiet`` and
+       ``function_corners`` at every locked corner.
+   * - With the large setting's rows and the second M2 and IB2 drawn (395 extracted
+       transistors against 298), the clean-clone CI run took 1980 s against the 30-minute aim.
+     - medium
+     - Not mended. The jitter bench's step and the offset search's last bracket were widened.
+       Fewer, wider fingers in M2 and its twin cut the transistor count to 343 but moved V(in)
+       against the input clamp's replica, and were not kept.
+     - ``ci-time`` in signoff/pending; the CI run time printed by ``.ci/run``.

@@ -142,7 +142,10 @@ Jitter with the 320 pF SiPM
    capacitor is a 10 um long PMOS whose channel resistance is noisy at high frequency, and IB2
    turns its noise into current. With the large setting on, the same ranking gave 1059 uV:
    the quench resistors 536 uV (26 %), M2 489 and its twin 448 (39 % together), IB2 375 and
-   its twin 360 (24 %).
+   its twin 360 (24 %). On the extracted core the row reads 130.3 ps at tt in the large
+   setting and at most 161.9 ps over the locked corners (CI run of d0b06a4). The drawn core's
+   wiring took more of the slew here than on the schematic (114.5 ps at tt), mostly through
+   170 fF on g1 against 91 fF before.
 
 Large setting: gm2 doubled with C12 as it was
    Doubling IB2 and M2 by scaling them in an analysis copy gave 138 ps at tt with C12 doubled
@@ -614,7 +617,13 @@ CI over 30 minutes, a third time
    took 33.5 minutes on 8 cores. The jitter bench's step near the pulse went from 10 to 20 ps,
    which moved the tt jitter from 34.96 to 34.92 ps at half the time, and the offset search
    stops at a bracket of 0.025 p.e. instead of 0.00625 p.e., five runs a sample instead of
-   seven, which adds 0.007 p.e. rms of rounding to a spread of about 0.08 p.e.
+   seven, which adds 0.007 p.e. rms of rounding to a spread of about 0.08 p.e. The clean-clone
+   run still took 1980 s (14,480 CPU-s). Sign-off extracts every finger as its own transistor,
+   395 of them, and a copy of the jitter deck with the parallel fingers merged ran in 11.6 s
+   against 46 s with the same figure. M2 and its twin drawn as 24 fingers of 10 um brought the
+   count to 343, but V(in) fell 15 mV, because wider fingers carry the same current at a
+   lower VGS, while the input clamp's replica is still one 5 um finger. That would raise the
+   clamp's resting leak by about half, so the change was not kept. The CI time stays open.
 
 Benches
 -------
