@@ -505,8 +505,8 @@ The 1 p.e. pulse from the 35 pF SiPM at ``vt``, with ``vth`` at code 5 and ``hit
 .. image:: img/zin.png
    :width: 500
 
-Input impedance against frequency, injector attached and SiPM removed. The dip near 0.3 MHz
-at ff_cold is not a mode of the channel. A current into ``in`` moves ``out`` by kilo-ohms,
+Input impedance against frequency, injector attached and SiPM removed. Its shape under 1 MHz
+is not a mode of the channel. A current into ``in`` moves ``out`` by kilo-ohms,
 and ``out`` reaches back to ``in`` by two paths of opposite sign. Through M1 it raises the
 impedance near the servo's crossover, and through the load's gate-drain capacitance onto the
 filtered pb1 line it moves IB2's current, which shifts V(in) by -0.29 to -0.33 V per V of pb1
