@@ -150,7 +150,7 @@ worst-case passives), and ff_cold is 1.32 V and 0 C (on best-case passives).
      - 76.9
      - 73.1
      - extracted core
-   * - startup, settling after the supply ramp (us)
+   * - startup, settling after a 10 us supply ramp (us)
      - at most 50
      - 7.8
      - 11.8
@@ -256,7 +256,7 @@ array. The section on that setting below gives its rows at every corner.
      -
      -
      - schematic DAC
-   * - startup_quiet, hits during and after the supply ramp
+   * - startup_quiet, hits during and after a 10 us supply ramp
      - none
      - 0
      - 0
@@ -569,7 +569,13 @@ Temperature                       0 to 70 C
 Reference current iref            10 uA
 SiPM                              35 pF (320 pF)       bench network after TOFPET2, section 2
 Bench clock of the scan logic     50 MHz
+Supply ramp at power-up           10 us                iref and the code rise with vdd
 ================================  ===================  ==========================================
+
+The start-up rows hold for that ramp, with settling counted from its end until ``in``, ``out``,
+``vt`` and ``vth`` stay within 10 mV. With a 100 ns ramp the channel fired while it settled at
+ss_cold and ss_hot and settled later, and a reference current that arrived after vdd, or a
+dropout of the supply, also fired it. Discard hits until the channel has settled.
 
 The locked corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and
 ff_cold (1.32 V, 0 C), with the slow corners on worst-case passives and the fast one on

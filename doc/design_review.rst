@@ -333,3 +333,20 @@ their figures.
        Fewer, wider fingers in M2 and its twin cut the transistor count to 343 but moved V(in)
        against the input clamp's replica, and were not kept.
      - ``ci-time`` in signoff/pending; the CI run time printed by ``.ci/run``.
+
+Start-up conditions
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Start-up rows named no supply ramp. A 100 ns ramp, a late iref or a supply dropout
+       fired ``hit`` while the channel settled.
+     - low
+     - The datasheet names the 10 us ramp and says to discard hits until settled.
+     - Operating conditions.

@@ -52,7 +52,7 @@ the row names the large-SiPM setting.
 | function_corners, scan decisions missed | default | none | 0 | every corner | extracted core with co-simulated logic |
 | stability_rcg, worst of three loads | default | at least 45 deg | 53.8 deg | ff_cold | extracted core |
 | stability_servo, worst of three loads | default | at least 45 deg | 73.1 deg | ff_cold | extracted core |
-| startup, settling after the supply ramp | default | at most 50 us | 11.8 us | ss_cold | extracted core |
+| startup, settling after a 10 us supply ramp | default | at most 50 us | 11.8 us | ss_cold | extracted core |
 | scan_agreement, model scan against transistors | default | at most 2 codes | 1 code | tt | model against extracted core |
 | model_peak, 1 p.e. peak, model against transistors | default | at most 10 % | 1.82 % | ff_cold | model against extracted core |
 | logic_bench, failures of 42 cases | both | none | 0 | one run | RTL with the model, Icarus |
@@ -95,7 +95,7 @@ signoff/hot.toml run at the hot corners of each skew: ff_hot is ff at 1.32 V, ff
 | zin_low_supply, input impedance with vdd at 1.05 V | at most 40 Ohm | 35.1 Ohm | ss_hot |
 | input_clamp, lowest level of `in` in a 511 keV LYSO pulse | at least -300 mV | -196 mV | ss_hot |
 | dac_steps, smallest DAC code step, 30 mismatch samples | at least 2 mV | 3.17 mV | tt |
-| startup_quiet, hits during and after the supply ramp | none | 0 | every corner |
+| startup_quiet, hits during and after a 10 us supply ramp | none | 0 | every corner |
 | two_pulse_code2, two_pulse_code3, hits from two 1 p.e. pulses 1 us apart | exactly 2 | 2 | every corner |
 | scan_threshold_write, scan_live_valid, scan_dead_valid, scan_stuck_valid | as the scan logic requires | met | tt |
 | disc_ramp_hot, disc_level_hot, hits from a slow crossing and from a level held 10 us | exactly 1 | 1 | ff_hot, sf_hot, fs_hot |
