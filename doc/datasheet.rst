@@ -573,9 +573,10 @@ Supply ramp at power-up           10 us                iref and the code rise wi
 ================================  ===================  ==========================================
 
 The start-up rows hold for that ramp, with settling counted from its end until ``in``, ``out``,
-``vt`` and ``vth`` stay within 10 mV. With a 100 ns ramp the channel fired while it settled at
-ss_cold and ss_hot and settled later, and a reference current that arrived after vdd, or a
-dropout of the supply, also fired it. Discard hits until the channel has settled.
+``vt`` and ``vth`` stay within 10 mV. In single runs on the extracted core (35 pF SiPM idle,
+code 5), of which no record is kept, a 100 ns ramp fired the channel while it settled at ss_cold
+and ss_hot and it settled later, and a reference current that arrived after vdd, or a dropout of
+the supply, also fired it at tt and ss_cold. Discard hits until the channel has settled.
 
 The locked corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C), ss_hot (1.08 V, 70 C) and
 ff_cold (1.32 V, 0 C), with the slow corners on worst-case passives and the fast one on
